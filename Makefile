@@ -1,0 +1,25 @@
+# FIGLO build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists sim test iip3 clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell as a subcircuit
+build/%.spice: cells/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build -N $*.spice \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

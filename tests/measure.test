@@ -1,0 +1,189 @@
+# Bench measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches measure measure.tcl]
+set pi [expr {acos(-1.0)}]
+
+# write a table of columns sampled over one 20 ns window
+proc table {path step span columns} {
+    global pi
+    set out [open $path w]
+    puts $out "time [dict keys $columns]"
+    set n [expr {round($span / $step)}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {20e-9 + $i * $step}]
+        set row [format %.10e $t]
+        foreach {name formula} $columns {
+            append row " " [format %.10e [expr $formula]]
+        }
+        puts $out $row
+    }
+    close $out
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+set work [makeDirectory measure_work]
+
+test phasor-amplitude {a 0.3 V cosine at 50 MHz with 30 degrees of phase} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 5e-12}]
+        lappend time $t
+        lappend values [expr {0.3 * cos(2 * $pi * 50e6 * $t + $pi / 6)}]
+    }
+    lassign [wave::phasor $time $values 50e6] re im
+    list [near [expr {hypot($re, $im)}] 0.3 1e-6] [near [expr {atan2($im, $re)}] [expr {$pi / 6}] 1e-6]
+} -result {1 1}
+
+test phasor-sign {a sine has its phasor at minus 90 degrees} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 2.5e-12}]
+        lappend time $t
+        lappend values [expr {0.01 * sin(2 * $pi * 5.25e9 * $t)}]
+    }
+    lassign [wave::phasor $time $values 5.25e9] re im
+    list [near $re 0 1e-6] [near $im -0.01 1e-6]
+} -result {1 1}
+
+test phasor-other-tone {a tone at 2.6 GHz leaves nothing at 5.2 GHz} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 2.5e-12}]
+        lappend time $t
+        lappend values [expr {cos(2 * $pi * 2.6e9 * $t)}]
+    }
+    expr {[wave::magnitude [wave::phasor $time $values 5.2e9]] < 1e-9}
+} -result 1
+
+test phasor-window {a window with no whole number of periods fails} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        lappend time [expr {$i * 5e-12}]
+        lappend values 0.0
+    }
+    wave::phasor $time $values 50e6
+} -returnCodes error -match glob -result {window of * periods*}
+
+test read-missing {a missing table fails} -body {
+    wave::read [file join $work nothing.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test read-garbled {a garbled number fails} -body {
+    wave::read [file join [file dirname [info script]] cases garbled_number.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-short-row {a row with a missing value fails} -body {
+    wave::read [file join [file dirname [info script]] cases short_row.txt]
+} -returnCodes error -match glob -result {*expected 3 values*}
+
+test read-step {an uneven time step fails} -body {
+    wave::read [file join [file dirname [info script]] cases uneven_step.txt]
+} -returnCodes error -match glob -result {*not uniform*}
+
+test read-header {a table without a time column fails} -body {
+    wave::read [file join [file dirname [info script]] cases no_time.txt]
+} -returnCodes error -match glob -result {*does not start with time*}
+
+test reflection {100 and 25 ohm both reflect a third, 50 ohm nothing} -body {
+    list [near [wave::magnitude [wave::reflection {100.0 0.0}]] [expr {1.0 / 3}] 1e-9] \
+        [near [lindex [wave::reflection {25.0 0.0}] 0] [expr {-1.0 / 3}] 1e-9] \
+        [near [wave::magnitude [wave::reflection {50.0 0.0}]] 0 1e-12]
+} -result {1 1 1}
+
+test dbm50 {0.316 V peak into 50 ohm is 0 dBm} -body {
+    near [wave::dbm50 [expr {sqrt(0.1)}]] 0 1e-9
+} -result 1
+
+# conv tables: IF 20 mV peak for 5 mV port, port current of a 100 ohm load
+proc conv_tables {dir fund_if large_if} {
+    set step 2.5e-12
+    set common {
+        port_v {0.005 * cos(2 * $pi * 5.25e9 * $t)}
+        port_i {0.00005 * cos(2 * $pi * 5.25e9 * $t)}
+        supply_p {0.0144}
+        rf_i {0.0025}
+        lo_i {0.008}
+        if_i {0.0015}
+    }
+    table [file join $dir conv_small.txt] $step 20e-9 [dict merge {if_diff {0.02 * cos(2 * $pi * 50e6 * $t) + 0.003}} $common]
+    table [file join $dir conv_fund.txt] $step 20e-9 [list if_diff "$fund_if * cos(2 * \$pi * 50e6 * \$t)" port_v {0.005 * cos(2 * $pi * 2.65e9 * $t)}]
+    table [file join $dir conv_large.txt] $step 20e-9 [list if_diff "$large_if * cos(2 * \$pi * 50e6 * \$t)" port_v {0.005 * cos(2 * $pi * 5.25e9 * $t)}]
+}
+
+test conv-figures {gain, match, power, rejection and compression from known tables} -body {
+    set dir [makeDirectory conv_known $work]
+    conv_tables $dir 0.001 0.018
+    set output [exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] conv $dir]
+    foreach line [split $output \n] {
+        lassign [split $line =] name value
+        set figure([string trim $name]) [string trim $value]
+    }
+    list [near $figure(gain_db) 12.0412 1e-3] [near $figure(s11_db) -9.5424 1e-3] \
+        [near $figure(power_mw) 14.4 1e-6] [near $figure(lo_ma) 8.0 1e-6] \
+        [near $figure(rejection_db) 26.0206 1e-3] [near $figure(gain_change_db) -0.9151 1e-3] \
+        [near $figure(cin_ff) 0 1e-6]
+} -result {1 1 1 1 1 1 1}
+
+test conv-missing {a missing run fails the bench} -body {
+    set dir [makeDirectory conv_missing $work]
+    conv_tables $dir 0.001 0.018
+    file delete [file join $dir conv_fund.txt]
+    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] conv $dir
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test iso-figures {a -45 dBm LO and a -52 dBm 2 LO leak, 4 mV offset} -body {
+    set dir [makeDirectory iso_known $work]
+    set lo_peak [expr {sqrt(2 * 50 * 1e-3 * pow(10, -4.5))}]
+    set twice_peak [expr {sqrt(2 * 50 * 1e-3 * pow(10, -5.2))}]
+    table [file join $dir iso.txt] 2.5e-12 20e-9 [list \
+        port_v "$lo_peak * cos(2 * \$pi * 2.6e9 * \$t) + $twice_peak * sin(2 * \$pi * 5.2e9 * \$t)" \
+        if_diff {0.004} \
+        tail_p {1.18 + 0.010 * cos(2 * $pi * 5.2e9 * $t)} \
+        tail_n {1.18 + 0.006 * cos(2 * $pi * 5.2e9 * $t)}]
+    set output [exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iso $dir]
+    foreach line [split $output \n] {
+        lassign [split $line =] name value
+        set figure([string trim $name]) [string trim $value]
+    }
+    list [near $figure(iso_lo_db) 45 1e-3] [near $figure(iso_2lo_db) 52 1e-3] [near $figure(offset_mv) 4 1e-6] \
+        [near $figure(ripple_cm_mv) 8 1e-4] [near $figure(ripple_dm_mv) 4 1e-4]
+} -result {1 1 1 1 1}
+
+# two tones of -30 dBm available, IF fundamentals 0.1 V, products 1 mV and 0.5 mV
+proc iip3_case {low_product high_product} {
+    set time {}
+    set source {}
+    set out {}
+    set a [expr {sqrt(8 * 50 * 1e-3 * 1e-3)}]
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 5e-12}]
+        lappend time $t
+        lappend source [expr {$a * cos(2 * $::pi * 5.25e9 * $t) + $a * cos(2 * $::pi * 5.26e9 * $t)}]
+        lappend out [expr {0.1 * cos(2 * $::pi * 50e6 * $t) + 0.1 * cos(2 * $::pi * 60e6 * $t) \
+            + $low_product * cos(2 * $::pi * 40e6 * $t) + $high_product * cos(2 * $::pi * 70e6 * $t)}]
+    }
+    measure::intercept $time $source $out 5.25e9 5.26e9 2.6e9
+}
+
+test iip3-worst-low {the larger product sets the intercept, lower side} -body {
+    near [iip3_case 0.001 0.0005] -10.0 1e-3
+} -result 1
+
+test iip3-worst-high {the larger product sets the intercept, upper side} -body {
+    near [iip3_case 0.0005 0.001] -10.0 1e-3
+} -result 1
+
+test cli-unknown {an unknown bench fails} -body {
+    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] nobench $work
+} -returnCodes error -match glob -result {*unknown bench*}
+
+cleanupTests
