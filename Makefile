@@ -8,11 +8,34 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test iip3 clean
+.PHONY: all netlists check signoff sim test iip3 clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# project tests
+check:
+	tclsh tests/all.tcl
+
+# whole sign-off, every configuration
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# what CI does
+test: netlists check signoff
+
+# main job: the conversion bench at the typical corner
+sim: netlists
+	signoff sim signoff/figlo.toml conv --corner tt
+
+# stretch row, recorded in doc/iip3.rst
+iip3: netlists
+	signoff sim signoff/figlo.toml iip3 --corner tt | tee build/iip3.log
 
 # netlist one leaf cell as a subcircuit
 build/%.spice: cells/%.sch

@@ -1,0 +1,43 @@
+FIGLO two-tone intercept
+.include $ROOT/spice/figlo_inductor.spice
+.include $ROOT/spice/figlo_core.spice
+.include $ROOT/spice/figlo.spice
+
+* two tones of -30 dBm available each, open-circuit peak 20 mV
+.param atone=20m
+
+vdd vdd 0 {vdd}
+ibrf vdd ib_rf 100u
+iblo vdd ib_lo 100u
+ibif vdd ib_if 100u
+
+* 50 ohm RF source with two tones
+vrf1 rf_src 0 dc 0 sin(0 {atone} 5.25e9)
+vrf2 rf_mid rf_src dc 0 sin(0 {atone} 5.26e9)
+rrf rf_mid rf_in 50
+
+* 50 ohm LO source, 0 dBm
+vlo lo_src 0 dc 0 sin(0 632.5m 2.6e9)
+rlo lo_src lo_in 50
+
+* baseband filter input
+rlp if_p 0 5k
+clp if_p 0 0.5p
+rln if_n 0 5k
+cln if_n 0 0.5p
+
+xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd vdd vdd 0 figlo
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n) v(rf_mid)
+
+* 100 ns window holds whole periods of every tone and product
+tran 5p 120n 20n 2.5p
+linearize
+let if_diff = v(if_p) - v(if_n)
+let source_v = v(rf_mid)
+wrdata iip3.txt if_diff source_v
+.endc
+.end
