@@ -15,7 +15,7 @@ all: netlists
 netlists: $(NETLISTS)
 
 # project tests
-check:
+check: netlists
 	tclsh tests/all.tcl
 
 # whole sign-off, every configuration

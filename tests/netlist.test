@@ -1,0 +1,124 @@
+# Netlist structure tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cells {figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp}
+set devices {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim ntap1 ptap1}
+
+# subcircuit ports and element lines of a netlist file, continuation lines joined
+proc subckt {path name} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set in [open $path]
+    set text [regsub -all {\n\+} [read $in] { }]
+    close $in
+    set ports {}
+    set elements {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        } elseif {$key eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend elements $words
+        }
+    }
+    if {$ports eq {}} {
+        error "$path has no subcircuit $name"
+    }
+    return [list $ports $elements]
+}
+
+# instance nets of each cell in the channel netlist
+proc channel_instances {} {
+    global root
+    lassign [subckt [file join $root spice figlo.spice] figlo] ports elements
+    set found {}
+    foreach words $elements {
+        if {[string match -nocase x* [lindex $words 0]]} {
+            dict lappend found [lindex $words end] [lrange $words 1 end-1]
+        }
+    }
+    return $found
+}
+
+foreach cell $cells {
+    test kit-devices-$cell "$cell holds only kit devices, each m=1" -body {
+        lassign [subckt [file join $root build $cell.spice] $cell] ports elements
+        set wrong {}
+        foreach words $elements {
+            set model [lsearch -inline -regexp $words "^([join $devices |])\$"]
+            if {![string match -nocase x* [lindex $words 0]] || $model eq ""} {
+                lappend wrong [lindex $words 0]
+            }
+            foreach word $words {
+                if {[regexp -nocase {^m=(.*)$} $word -> m] && $m ne "1"} {
+                    lappend wrong "[lindex $words 0] m=$m"
+                }
+            }
+        }
+        set wrong
+    } -result {}
+}
+
+test channel-ports {every instance in the channel matches its cell's port count} -body {
+    set wrong {}
+    dict for {cell uses} [channel_instances] {
+        if {$cell in $cells} {
+            set path [file join $root build $cell.spice]
+        } else {
+            set path [file join $root spice $cell.spice]
+        }
+        lassign [subckt $path $cell] ports
+        foreach nets $uses {
+            if {[llength $nets] != [llength $ports]} {
+                lappend wrong "$cell: [llength $nets] nets for [llength $ports] ports"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test channel-complete {the channel holds every leaf cell and four buffers} -body {
+    set uses [channel_instances]
+    list [lsort [dict keys $uses]] [llength [dict get $uses figlo_lobuf]]
+} -result {{figlo_core figlo_ifamp figlo_lobuf figlo_losplit figlo_polyphase figlo_rfin} 4}
+
+test missing-netlist {a missing netlist fails} -body {
+    subckt [file join $root build nocell.spice] nocell
+} -returnCodes error -match glob -result {no netlist*}
+
+test inductor-q {the tank inductor has a Q of 8 at 5.25 GHz} -body {
+    set dir [makeDirectory inductor_q]
+    set deck [file join $dir q.sp]
+    set out [open $deck w]
+    puts $out "inductor Q\n.include [file join $root spice figlo_inductor.spice]"
+    puts $out "xl a 0 figlo_inductor\nia 0 a dc 0 ac 1\n.control\nac lin 1 5.25e9 5.25e9"
+    puts $out "let q = imag(v(a)) / real(v(a))\necho \"q = \$&q\"\n.endc\n.end"
+    close $out
+    set log [exec ngspice -b $deck 2>@1]
+    if {![regexp {q = ([-0-9.eE+]+)} $log -> q]} {
+        error "no Q in ngspice output"
+    }
+    expr {abs($q - 8.0) < 0.01}
+} -result 1
+
+test lock-corners {the locked limits hold the four corners} -body {
+    set in [open [file join $root signoff figlo.limits.toml]]
+    set text [read $in]
+    close $in
+    lsort [regexp -all -inline -line {^name = "(?:tt|ss_hot|ss_cold|ff_cold)"} $text]
+} -result {{name = "ff_cold"} {name = "ss_cold"} {name = "ss_hot"} {name = "tt"}}
+
+cleanupTests
