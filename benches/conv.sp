@@ -15,7 +15,7 @@ vmif vdd vdd_if 0
 * bench bias currents
 ibrf vdd_rf ib_rf 100u
 iblo vdd_lo ib_lo 100u
-ibif vdd_if ib_if 100u
+ibif vdd_if ib_if 50u
 
 * 50 ohm RF source
 vrf rf_src 0 dc 0 sin(0 {arf} {frf})

@@ -9,7 +9,7 @@ FIGLO two-tone intercept
 vdd vdd 0 {vdd}
 ibrf vdd ib_rf 100u
 iblo vdd ib_lo 100u
-ibif vdd ib_if 100u
+ibif vdd ib_if 50u
 
 * 50 ohm RF source with two tones
 vrf1 rf_src 0 dc 0 sin(0 {atone} 5.25e9)

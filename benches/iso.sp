@@ -9,7 +9,7 @@ FIGLO LO-to-RF isolation and IF offset
 vdd vdd 0 {vdd}
 ibrf vdd ib_rf 100u
 iblo vdd ib_lo 100u
-ibif vdd ib_if 100u
+ibif vdd ib_if 50u
 
 * RF port terminated in 50 ohm
 rrf rf_in 0 50
@@ -45,15 +45,19 @@ let tail_n = v(xdut.tail_n)
 wrdata iso.txt port_v if_diff tail_p tail_n
 
 * reverse path from the tails to the RF port, common mode then differential
-ac lin 2 2.6e9 5.2e9
+ac lin 27 2.6e9 5.2e9
 let cm = mag(v(rf_in)) / mag(0.5 * (v(xdut.tail_p) + v(xdut.tail_n)))
-let reverse_cm_db = db(cm[1])
-echo "reverse_cm_db = $&reverse_cm_db"
+let reverse_cm_lo_db = db(cm[0])
+let reverse_cm_2lo_db = db(cm[26])
+echo "reverse_cm_lo_db = $&reverse_cm_lo_db"
+echo "reverse_cm_2lo_db = $&reverse_cm_2lo_db"
 alterparam inj_n=-1m
 reset
-ac lin 2 2.6e9 5.2e9
+ac lin 27 2.6e9 5.2e9
 let dm = mag(v(rf_in)) / mag(v(xdut.tail_p) - v(xdut.tail_n))
-let reverse_dm_db = db(dm[1])
-echo "reverse_dm_db = $&reverse_dm_db"
+let reverse_dm_lo_db = db(dm[0])
+let reverse_dm_2lo_db = db(dm[26])
+echo "reverse_dm_lo_db = $&reverse_dm_lo_db"
+echo "reverse_dm_2lo_db = $&reverse_dm_2lo_db"
 .endc
 .end
