@@ -112,6 +112,205 @@ proc measure::iip3 {dir} {
     say iip3_dbm [intercept $time [wave::column $table source_v] [wave::column $table if_diff] 5.25e9 5.26e9 $lo]
 }
 
+# return ratio from Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
+proc measure::return_ratio {tv ti} {
+    lassign $tv a b
+    lassign $ti c d
+    set numerator [list [expr {$a * $c - $b * $d - 1.0}] [expr {$a * $d + $b * $c}]]
+    set denominator [list [expr {$a + $c + 2.0}] [expr {$b + $d}]]
+    return [wave::divide $numerator $denominator]
+}
+
+# phase margin of one loop from its return ratio over frequency
+proc measure::phase_margin {frequency ratio} {
+    set pi [expr {acos(-1.0)}]
+    set phase {}
+    set previous ""
+    foreach z $ratio {
+        set angle [expr {atan2([lindex $z 1], [lindex $z 0]) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            while {$angle - $previous > 180.0} {
+                set angle [expr {$angle - 360.0}]
+            }
+            while {$angle - $previous < -180.0} {
+                set angle [expr {$angle + 360.0}]
+            }
+        }
+        lappend phase $angle
+        set previous $angle
+    }
+    if {[wave::magnitude [lindex $ratio 0]] < 1.0} {
+        error "loop gain under 1 at the lowest frequency"
+    }
+
+    # first crossing of unity, interpolated in log frequency
+    for {set i 1} {$i < [llength $ratio]} {incr i} {
+        set high [wave::magnitude [lindex $ratio [expr {$i - 1}]]]
+        set low [wave::magnitude [lindex $ratio $i]]
+        if {$high >= 1.0 && $low < 1.0} {
+            set share [expr {log($high) / (log($high) - log($low))}]
+            set before [lindex $phase [expr {$i - 1}]]
+            set after [lindex $phase $i]
+            set crossing [expr {exp(log([lindex $frequency [expr {$i - 1}]]) + $share * (log([lindex $frequency $i]) - log([lindex $frequency [expr {$i - 1}]])))}]
+            return [list [expr {180.0 + $before + $share * ($after - $before)}] $crossing]
+        }
+    }
+    error "loop gain does not fall under 1 in the sweep"
+}
+
+proc measure::stab {dir} {
+    set files [lsort -dictionary [glob -nocomplain -directory $dir stab_*.txt]]
+    if {$files eq {}} {
+        error "no stab_*.txt table in $dir"
+    }
+    set worst ""
+    foreach file $files {
+        set loop [string range [file rootname [file tail $file]] 5 end]
+        set table [wave::read $file frequency]
+        set ratio [lmap a [wave::column $table tv_re] b [wave::column $table tv_im] \
+                       c [wave::column $table ti_re] d [wave::column $table ti_im] {
+            return_ratio [list $a $b] [list $c $d]
+        }]
+        lassign [phase_margin [wave::column $table frequency] $ratio] margin crossing
+        say loop${loop}_gain_db [wave::db20 [wave::magnitude [lindex $ratio 0]]]
+        say loop${loop}_crossing_mhz [expr {$crossing / 1e6}]
+        say loop${loop}_margin_deg $margin
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    say phase_margin_deg $worst
+}
+
+# end of the last period-long window that misses either rail, from the end back
+proc measure::settled {time supply values period} {
+    set step [expr {[lindex $time 1] - [lindex $time 0]}]
+    set span [expr {max(1, int(round($period / $step)))}]
+    set last [expr {[llength $time] - 1}]
+    set first_good ""
+    for {set end $last} {$end - $span >= 0} {incr end -$span} {
+        set begin [expr {$end - $span}]
+        set window [lrange $values $begin $end]
+        set level [wave::mean [lrange $supply $begin $end]]
+        set low [tcl::mathfunc::min {*}$window]
+        set high [tcl::mathfunc::max {*}$window]
+        if {$low > 0.1 * $level || $high < 0.9 * $level} {
+            if {$end == $last} {
+                return -1
+            }
+            return [lindex $time $end]
+        }
+    }
+    return [lindex $time 0]
+}
+
+# share of the window spent below half the supply, in percent
+proc measure::low_share {values supply} {
+    set low 0
+    set count [expr {[llength $values] - 1}]
+    foreach v [lrange $values 0 end-1] s [lrange $supply 0 end-1] {
+        if {$v < 0.5 * $s} {
+            incr low
+        }
+    }
+    return [expr {100.0 * $low / $count}]
+}
+
+# mean 20-80% rise and fall times over the window
+proc measure::edges {time values level} {
+    set rises {}
+    set falls {}
+    set low [expr {0.2 * $level}]
+    set high [expr {0.8 * $level}]
+    set start ""
+    set direction ""
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set a [lindex $values [expr {$i - 1}]]
+        set b [lindex $values $i]
+        set order [expr {$b > $a ? [list $low $high] : [list $high $low]}]
+        foreach threshold $order {
+            if {($a - $threshold) * ($b - $threshold) < 0 || ($b == $threshold && $a != $b)} {
+                set t [expr {[lindex $time [expr {$i - 1}]] + ($threshold - $a) / ($b - $a) * ([lindex $time $i] - [lindex $time [expr {$i - 1}]])}]
+                if {$b > $a} {
+                    if {$threshold == $low} {
+                        set start $t
+                        set direction rise
+                    } elseif {$direction eq "rise"} {
+                        lappend rises [expr {$t - $start}]
+                        set direction ""
+                    }
+                } else {
+                    if {$threshold == $high} {
+                        set start $t
+                        set direction fall
+                    } elseif {$direction eq "fall"} {
+                        lappend falls [expr {$t - $start}]
+                        set direction ""
+                    }
+                }
+            }
+        }
+    }
+    if {$rises eq {} || $falls eq {}} {
+        error "no full edge in the window"
+    }
+    return [list [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}] [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]]
+}
+
+proc measure::startup {dir} {
+    variable lo
+    set table [wave::read [file join $dir startup.txt]]
+    set time [wave::column $table time]
+    set supply [wave::column $table supply]
+    set period [expr {1.0 / $lo}]
+    set phases {lo0 lo90 lo180 lo270}
+
+    # time until every phase toggles rail to rail for good
+    set startup 0.0
+    foreach phase $phases {
+        set t [settled $time $supply [wave::column $table $phase] $period]
+        if {$t < 0} {
+            error "$phase does not toggle rail to rail at the end of the run"
+        }
+        set startup [expr {max($startup, $t)}]
+    }
+    say startup_ns [expr {$startup * 1e9}]
+
+    # low time, edges and quadrature over the last 26 periods
+    set step [expr {[lindex $time 1] - [lindex $time 0]}]
+    set count [expr {int(round(26 * $period / $step))}]
+    if {$count >= [llength $time]} {
+        error "run shorter than the 10 ns measuring window"
+    }
+    set window [lrange $time end-$count end]
+    set level [wave::mean [lrange $supply end-$count end]]
+    set worst_rise 0.0
+    set worst_fall 0.0
+    foreach phase $phases {
+        set values [lrange [wave::column $table $phase] end-$count end]
+        set low($phase) [low_share $values [lrange $supply end-$count end]]
+        say low_${phase}_pct $low($phase)
+        lassign [edges $window $values $level] rise fall
+        set worst_rise [expr {max($worst_rise, $rise)}]
+        set worst_fall [expr {max($worst_fall, $fall)}]
+        lassign [wave::phasor $window $values $lo] re im
+        set angle($phase) [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+    }
+    say low_min_pct [tcl::mathfunc::min {*}[lmap p $phases {set low($p)}]]
+    say low_max_pct [tcl::mathfunc::max {*}[lmap p $phases {set low($p)}]]
+    say low_diff_pct [expr {max(abs($low(lo0) - $low(lo180)), abs($low(lo90) - $low(lo270)))}]
+    say rise_ps [expr {$worst_rise * 1e12}]
+    say fall_ps [expr {$worst_fall * 1e12}]
+
+    # quadrature: each phase lags the one before by 90 degrees
+    set error 0.0
+    foreach {a b} {lo0 lo90 lo90 lo180 lo180 lo270 lo270 lo0} {
+        set lag [expr {fmod($angle($a) - $angle($b) + 720.0, 360.0)}]
+        set error [expr {max($error, abs($lag - 90.0))}]
+    }
+    say quadrature_error_deg $error
+}
+
 # run from the command line
 if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
     lassign $argv bench dir
@@ -122,7 +321,7 @@ if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
         }
         set dir $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {conv iso iip3}} {
+    if {$bench ni {conv iso iip3 stab startup}} {
         puts stderr "measure: unknown bench '$bench'"
         exit 2
     }

@@ -4,8 +4,9 @@ namespace eval wave {
     variable pi [expr {acos(-1.0)}]
 }
 
-# read a wrdata table with one time column and a header of vector names
-proc wave::read {path} {
+# read a wrdata table with one scale column and a header of vector names
+# A time scale must have a uniform step; a frequency scale must increase.
+proc wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
@@ -16,8 +17,8 @@ proc wave::read {path} {
         error "$path: too few lines"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: header does not start with time"
+    if {[lindex $names 0] ne $scale} {
+        error "$path: header does not start with $scale"
     }
     set count [llength $names]
     foreach name $names {
@@ -40,18 +41,18 @@ proc wave::read {path} {
         }
     }
 
-    # check the time axis
-    set time $columns(time)
-    set step [expr {[lindex $time 1] - [lindex $time 0]}]
-    if {$step <= 0} {
-        error "$path: time does not increase"
-    }
-    set previous [lindex $time 0]
-    foreach t [lrange $time 1 end] {
-        if {abs(($t - $previous) - $step) > 1e-3 * $step} {
-            error "$path: time step is not uniform near $t"
+    # check the scale
+    set axis $columns($scale)
+    set step [expr {[lindex $axis 1] - [lindex $axis 0]}]
+    set previous [lindex $axis 0]
+    foreach x [lrange $axis 1 end] {
+        if {$x <= $previous} {
+            error "$path: $scale does not increase near $x"
         }
-        set previous $t
+        if {$scale eq "time" && abs(($x - $previous) - $step) > 1e-3 * $step} {
+            error "$path: time step is not uniform near $x"
+        }
+        set previous $x
     }
     return [array get columns]
 }
