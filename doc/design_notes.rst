@@ -40,3 +40,39 @@ Compression at 200 mV
    degeneration, load and tail current did not move it below 1 dB. The
    channel's compression row is judged on the whole channel, where the input
    to this amplifier at -22 dBm is set by the core's gain.
+
+RF input stage and core
+-----------------------
+
+Input node too low at ss_cold
+   With the M2 replica in saturation and gated from ib_rf, the input node fell
+   to 0.14 V at ss_cold and M2 went into triode. The replica node was set by a
+   balance of drain-induced barrier lowering between the PMOS mirror and the
+   replica. M2R is now gated from M1's bias node and works in triode at
+   1 um, which holds the input node at 0.25 V at tt and 0.20 V at ss_cold
+   (sim/core/core_op.sp).
+
+Unbalanced tails
+   With M3 at 28 um the two tail transconductances were 9.1 and 6.8 mS
+   (sim/core/rfin_ac.sp, tt). M3 sits at a drain voltage near the supply and
+   M1's source moves with the input, so equal widths do not give equal
+   transconductance. M3 is now 36 um, which gives 9.9 and 11 mS.
+
+Input capacitance over its budget
+   A 3 pF DC block left 221 fF at rf_in against the 220 fF budget. The block
+   is now 5.4 pF (60 by 60 um), which leaves 201 fF at tt and 215 fF at
+   ff_cold (sim/core/core_conv.sp).
+
+Common-mode resonance too low
+   At 4 to 5 nH the device and wire capacitance left no room for the
+   capacitor between the tails, and the common-mode resonance reached only
+   5.9 GHz at 4 nH (sim/core/tank_ac.sp, tt). The tank is now 3.5 nH with
+   46 fF between the tails, which puts the common-mode resonance at 6.56 GHz
+   at tt and 6.32 GHz at ss_cold. The lower inductance costs about 0.4 dB of
+   gain against 4.5 nH.
+
+DC in the ripple estimate
+   A DFT that summed both end points of the window reported 123 uV of 2 fLO
+   ripple that was really the tails' DC value. The project's DFT
+   (benches/measure/wave.tcl) sums one end point only, and a test checks that
+   a tone leaves nothing at another bin.
