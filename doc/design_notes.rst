@@ -74,5 +74,5 @@ Common-mode resonance too low
 DC in the ripple estimate
    A DFT that summed both end points of the window reported 123 uV of 2 fLO
    ripple that was really the tails' DC value. The project's DFT
-   (benches/measure/wave.tcl) sums one end point only, and a test checks that
-   a tone leaves nothing at another bin.
+   (benches/measure/wave.tcl) sums one end point only, and tests check that a
+   DC level and a tone at another bin leave nothing at 5.2 GHz.

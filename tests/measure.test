@@ -63,6 +63,16 @@ test phasor-other-tone {a tone at 2.6 GHz leaves nothing at 5.2 GHz} -body {
     expr {[wave::magnitude [wave::phasor $time $values 5.2e9]] < 1e-9}
 } -result 1
 
+test phasor-dc {a DC level leaves nothing at 5.2 GHz} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        lappend time [expr {$i * 2.5e-12}]
+        lappend values 1.18
+    }
+    expr {[wave::magnitude [wave::phasor $time $values 5.2e9]] < 1e-9}
+} -result 1
+
 test phasor-window {a window with no whole number of periods fails} -body {
     set time {}
     set values {}
