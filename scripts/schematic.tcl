@@ -68,5 +68,5 @@ proc emit {name text} {
 }
 
 # output folder from the command line, the cells folder by default
-set output [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] .. .. cells]}]
+set output [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] .. cells]}]
 file mkdir $output

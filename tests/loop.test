@@ -101,6 +101,15 @@ test margin-worst-last {the worse loop sets the figure when it comes last} -body
     near [dict get [figures [exec tclsh $script stab $dir]] phase_margin_deg] [exact_margin 300.0 1e6 5e7] 0.5
 } -result 1
 
+test margin-known-circuit {a two-pole loop of ideal elements, probed as the bench probes} -body {
+    set dir [makeDirectory known_loop]
+    set deck [file normalize [file join [file dirname [info script]] cases known_loop.sp]]
+    exec sh -c "cd $dir && ngspice -b $deck" 2>@1
+    set result [figures [exec tclsh $script stab $dir]]
+    list [near [dict get $result phase_margin_deg] 52.6 0.5] [near [dict get $result loop1_crossing_mhz] 78.6 1.0] \
+        [near [dict get $result loop1_gain_db] [expr {40.0 - 10 * log10(2.0)}] 0.1]
+} -result {1 1 1}
+
 test margin-no-table {no loop table fails} -body {
     exec tclsh $script stab [makeDirectory empty_stab]
 } -returnCodes error -match glob -result {*no stab_*.txt*}

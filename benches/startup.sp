@@ -1,0 +1,47 @@
+LO path start-up from a supply ramp
+
+* supply and bias ramp together over 10 ns
+vramp vdd 0 pwl(0 0 10n {vdd})
+ibias vdd ib_lo pwl(0 0 10n 100u)
+
+* LO source, 0 dBm available from 50 ohm
+vlo src 0 dc 0 sin(0 0.6325 2.6e9)
+rsrc src lo_in 50
+
+xsplit lo_in lo_p lo_n ib_lo vdd 0 figlo_losplit
+xpoly lo_p lo_n ph0 ph90 ph180 ph270 0 figlo_polyphase
+xbuf0 ph0 lo0 vdd 0 figlo_lobuf
+xbuf90 ph90 lo90 vdd 0 figlo_lobuf
+xbuf180 ph180 lo180 vdd 0 figlo_lobuf
+xbuf270 ph270 lo270 vdd 0 figlo_lobuf
+
+* quad as the gate load, tails and outputs at vdd
+xquad vdd vdd lo0 lo90 lo180 lo270 vdd vdd vdd 0 figlo_quad
+
+* channel wire estimates
+cw_lo_in lo_in 0 10f
+cw_lo_p lo_p 0 8f
+cw_lo_n lo_n 0 8f
+cw_ph0 ph0 0 5f
+cw_ph90 ph90 0 5f
+cw_ph180 ph180 0 5f
+cw_ph270 ph270 0 5f
+cw_lo0 lo0 0 20f
+cw_lo90 lo90 0 20f
+cw_lo180 lo180 0 20f
+cw_lo270 lo270 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(lo0) v(lo90) v(lo180) v(lo270)
+tran 2.5p 60n 0 2.5p
+linearize
+let supply = v(vdd)
+let lo0 = v(lo0)
+let lo90 = v(lo90)
+let lo180 = v(lo180)
+let lo270 = v(lo270)
+wrdata startup.txt supply lo0 lo90 lo180 lo270
+.endc
+.end

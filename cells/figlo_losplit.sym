@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 160 -100 160 -100 -20 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=lo_in dir=in}
+T {lo_in} -95 -6 0 0 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=lo_p dir=out}
+T {lo_p} 95 -6 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=lo_n dir=out}
+T {lo_n} 95 34 0 1 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ib_lo dir=in}
+T {ib_lo} -95 34 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=vdd dir=inout}
+T {vdd} -95 74 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vss dir=inout}
+T {vss} -95 114 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.25 0.25 {}
+T {@name} -60 -40 0 0 0.25 0.25 {}
