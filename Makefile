@@ -9,7 +9,7 @@ CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_i
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 DRAWN := $(basename $(notdir $(wildcard scripts/draw/*.tcl)))
 
-.PHONY: all netlists schematics check signoff sim test iip3 clean
+.PHONY: all netlists schematics check signoff sim test iip3 crossings clean
 
 all: netlists schematics
 
@@ -54,3 +54,14 @@ build/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# conversion bench at the corner crossings, recorded in doc/crossings.rst
+CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
+crossings: netlists
+	@for corner in $(CROSSINGS); do \
+	  tclsh scripts/blocksim.tcl benches/conv.sp $$corner build/crossings/$$corner --cells > build/crossings.$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(CROSSINGS); do \
+	  echo "== conv at $$corner"; \
+	  tclsh benches/measure/measure.tcl conv build/crossings/$$corner || exit 1; \
+	done

@@ -76,3 +76,17 @@ DC in the ripple estimate
    ripple that was really the tails' DC value. The project's DFT
    (benches/measure/wave.tcl) sums one end point only, and tests check that a
    DC level and a tone at another bin leave nothing at 5.2 GHz.
+
+Channel
+-------
+
+Compression at a corner crossing
+   The conversion bench at ff_cold_wcs (fast devices, worst-case passives,
+   1.32 V, -40 C; ``make crossings``) gave a gain change of -1.20 dB at
+   -22 dBm against the -1 dB limit, with 19.8 dB of small-signal gain. The
+   core itself stays linear at that level (sim/core/core_conv.sp gives
+   -0.03 dB at tt), but its 14 dB of gain puts about 135 mV peak
+   differential at the IF amplifier's input, where the amplifier compresses.
+   A 2 kohm rppd across the tank lowers the core's gain by 2.6 dB at tt, and
+   the same bench now gives -0.69 dB at ff_cold_wcs and -0.25 dB at tt. The
+   channel gain at tt fell from 18.7 to 16.1 dB, still far above the 6 dB row.

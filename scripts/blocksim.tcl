@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # Block simulation at one corner
 #
-# usage: tclsh scripts/blocksim.tcl DECK CORNER ?RUNDIR?
+# usage: tclsh scripts/blocksim.tcl DECK CORNER ?RUNDIR? ?--cells?
 # DECK is a plain ngspice deck without models, temperature or supply value;
 # it uses {vdd} and includes its cells through paths relative to the project.
+# With --cells, the leaf cells' netlists from build/ are included too, as
+# signoff does for a sign-off bench.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -18,8 +20,10 @@ set corners {
     ff_cold_wcs {mos_ff res_wcs cap_wcs 1.32 -40}
 }
 
+set cells [expr {"--cells" in $argv}]
+set argv [lsearch -all -inline -not -exact $argv --cells]
 if {[llength $argv] < 2} {
-    puts stderr "usage: blocksim.tcl DECK CORNER ?RUNDIR?"
+    puts stderr "usage: blocksim.tcl DECK CORNER ?RUNDIR? ?--cells?"
     exit 2
 }
 lassign $argv deck corner rundir
@@ -36,6 +40,7 @@ set name [file rootname [file tail $deck]]
 if {$rundir eq ""} {
     set rundir [file join $root build blocksim $name $corner]
 }
+set rundir [file normalize $rundir]
 file mkdir $rundir
 set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
@@ -60,6 +65,11 @@ puts $out ".lib $models/models/cornerCAP.lib $cap"
 puts $out ".option reltol=1e-4 method=gear"
 puts $out ".temp $temp"
 puts $out ".param vdd=$vdd"
+if {$cells} {
+    foreach netlist [lsort [glob -directory [file join $root build] figlo_*.spice]] {
+        puts $out ".include $netlist"
+    }
+}
 puts $out [string map [list {$ROOT} $root] [join [lrange [split $body \n] 1 end] \n]]
 close $out
 

@@ -30,5 +30,6 @@ append s [dev cap 250 300 [cap CMN 15e-6 15e-6] {c0 mix_n c1 vss} "0.34 pF"]
 append s [dev cap 500 300 [cap CTP 2e-6 2e-6] {c0 tail_p c1 vss} "trim to vss, 6 fF"]
 append s [dev cap 750 300 [cap CTN 2e-6 2e-6] {c0 tail_n c1 vss} "trim to vss, 6 fF"]
 append s [dev cap 1000 300 [cap CB 5.5e-6 5.5e-6] {c0 tail_p c1 tail_n} "46 fF between the tails lifts the common-mode resonance to 6.6 GHz (tank_ac, tt)"]
+append s [dev res 1250 300 [res RD 1e-6 7.6e-6] {P tail_p M tail_n} "2 kohm across the tank: 2.6 dB less core gain (conv, tt) keeps the IF amplifier linear at -22 dBm"]
 emit figlo_quad.sch $s
 symbol [file join $output figlo_quad.sym] {tail_p inout l tail_n inout l lo0 in l lo90 in l lo180 in l lo270 in l mix_p out r mix_n out r vdd inout r vss inout r}
