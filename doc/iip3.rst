@@ -1,0 +1,19 @@
+Two-tone intercept
+==================
+
+The stretch row asks for an IIP3 of at least -12 dBm at the typical corner,
+with tones at 5.25 and 5.26 GHz. ``make iip3`` runs benches/iip3.sp on the
+schematic at tt: two tones of -30 dBm available power each from a 50 ohm
+source, LO at 2.6 GHz and 0 dBm, and a DFT of the IF over a 100 ns window
+after 20 ns, which holds whole periods of both IF tones (50 and 60 MHz) and
+both third-order products (40 and 70 MHz). The intercept is taken from the
+larger of the two products.
+
+=======================================  ==========  ======  =============
+Run                                      IIP3        Corner  Netlist
+=======================================  ==========  ======  =============
+signoff run signoff/figlo.toml, iip3     -7.6 dBm    tt      schematic
+=======================================  ==========  ======  =============
+
+Before the damping resistor across the tank was added, the same bench gave
+-10.3 dBm.
