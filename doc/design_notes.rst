@@ -90,3 +90,48 @@ Compression at a corner crossing
    A 2 kohm rppd across the tank lowers the core's gain by 2.6 dB at tt, and
    the same bench now gives -0.69 dB at ff_cold_wcs and -0.25 dB at tt. The
    channel gain at tt fell from 18.7 to 16.1 dB, still far above the 6 dB row.
+
+LO path
+-------
+
+Buffers dead at the slow corners
+   The first buffer was a chain of inverters, each AC-coupled and self-biased
+   at its own trip point, with L = 0.2 um in the small-signal stages. At
+   ss_cold and ss_hot the chain never switched (sim/lo/lo_path.sp), because
+   Vtn + |Vtp| is 0.94 V at L = 0.2 um against a 1.08 V supply, so an
+   inverter at its trip point draws only about 1.5 uA/um and its gain at
+   2.6 GHz fell to 0.6 to 0.9 per stage. Lengths from 0.13 to 1 um were no
+   better. The front end is now two split-gate class-A stages: both gates
+   are AC-coupled to the input, the NMOS gate is self-biased from the stage
+   output and the PMOS gate takes its bias from a diode, so each stage draws
+   a set current at every corner. The chain now switches at all four corners
+   and starts within 30 ns at ss_cold (startup).
+
+Fanout in the AC-coupled stages
+   Stages that grew in size gave a gain under 1 at ss_cold. The AC-coupled
+   stages keep a fanout of 1 or less.
+
+Splitter tail in triode
+   A 75 um by 0.5 um tail sat in triode (0.16 V across it at tt) and gave
+   1.33 mA instead of 1.5 mA. The tail is now 200 um at 2 mA, which is in
+   saturation at ss_cold. The wide device now passes the class-AB stage's
+   common-mode second harmonic, which is still open (doc/design_review.rst,
+   DR3).
+
+Quadrature with unequal polyphase capacitors
+   Sizing the polyphase capacitors unequally to absorb the buffer load gave
+   15 degrees of quadrature error. Equal capacitors in both branches give
+   1.9 degrees at tt (startup).
+
+Duty cycle from a skewed driver
+   A driver with a skewed N/P ratio gave a 43% low time at tt but 26 to 33%
+   at ss_cold with outputs short of the rail, because the delay difference
+   scales with the corner's gate delay. The drivers are back to a 1:2 ratio
+   and the low time is about 50% at tt (DR1, open).
+
+Drawing scripts wrote outside the project
+   The schematic library computed its default output folder from the sourced
+   file's location with one level too many, so a drawing script run without
+   an argument wrote to a folder beside the project. The default now points at
+   cells/, and the sign-off comparison of each committed schematic with a
+   fresh drawing in build/draw catches a stale copy.

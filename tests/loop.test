@@ -10,7 +10,7 @@ proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
 }
 
-# complex helpers for building cases
+# complex arithmetic for building cases
 proc cmul {a b} {
     lassign $a ar ai
     lassign $b br bi
