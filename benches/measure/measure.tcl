@@ -218,8 +218,8 @@ proc measure::low_share {values supply} {
 
 # mean 20-80% rise and fall times over the window
 proc measure::edges {time values level} {
-    set rises {}
-    set falls {}
+    set edge(rise) {}
+    set edge(fall) {}
     set low [expr {0.2 * $level}]
     set high [expr {0.8 * $level}]
     set start ""
@@ -227,34 +227,28 @@ proc measure::edges {time values level} {
     for {set i 1} {$i < [llength $values]} {incr i} {
         set a [lindex $values [expr {$i - 1}]]
         set b [lindex $values $i]
-        set order [expr {$b > $a ? [list $low $high] : [list $high $low]}]
-        foreach threshold $order {
+        if {$b > $a} {
+            lassign [list rise $low $high] kind first second
+        } else {
+            lassign [list fall $high $low] kind first second
+        }
+        foreach threshold [list $first $second] {
             if {($a - $threshold) * ($b - $threshold) < 0 || ($b == $threshold && $a != $b)} {
                 set t [expr {[lindex $time [expr {$i - 1}]] + ($threshold - $a) / ($b - $a) * ([lindex $time $i] - [lindex $time [expr {$i - 1}]])}]
-                if {$b > $a} {
-                    if {$threshold == $low} {
-                        set start $t
-                        set direction rise
-                    } elseif {$direction eq "rise"} {
-                        lappend rises [expr {$t - $start}]
-                        set direction ""
-                    }
-                } else {
-                    if {$threshold == $high} {
-                        set start $t
-                        set direction fall
-                    } elseif {$direction eq "fall"} {
-                        lappend falls [expr {$t - $start}]
-                        set direction ""
-                    }
+                if {$threshold == $first} {
+                    set start $t
+                    set direction $kind
+                } elseif {$direction eq $kind} {
+                    lappend edge($kind) [expr {$t - $start}]
+                    set direction ""
                 }
             }
         }
     }
-    if {$rises eq {} || $falls eq {}} {
+    if {$edge(rise) eq {} || $edge(fall) eq {}} {
         error "no full edge in the window"
     }
-    return [list [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}] [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]]
+    return [list [expr {[tcl::mathop::+ {*}$edge(rise)] / [llength $edge(rise)]}] [expr {[tcl::mathop::+ {*}$edge(fall)] / [llength $edge(fall)]}]]
 }
 
 proc measure::startup {dir} {
