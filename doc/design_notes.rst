@@ -135,3 +135,33 @@ Drawing scripts wrote outside the project
    an argument wrote to a folder beside the project. The default now points at
    cells/, and the sign-off comparison of each committed schematic with a
    fresh drawing in build/draw catches a stale copy.
+
+Splitter swing against headroom
+   With a resistor load alone the splitter could not reach 0.45 V per side:
+   the conducting side must stay a saturation voltage above the tail, the
+   other side tops out at the supply, and the load's DC drop grows with the
+   resistance that sets the swing. A wider tail or a larger resistor made the
+   conducting side clip, which raised the common-mode second harmonic and cut
+   the swing to 0.34 V. The pair's loads are now PMOS current sources that
+   carry most of the DC current, with rppd across them, which gives 0.41 V at
+   tt and 0.42 V at ss_cold (sim/lo/losplit_path.sp).
+
+Second harmonic from the class-AB stage
+   Replacing the splitter's tail by an ideal current source only moved the
+   second harmonic at ph0 from 19 to 15% (tt), so the wide tail was not the
+   main path. The class-AB stage's outputs carry a common-mode second
+   harmonic of 0.34 to 0.38 of the fundamental, which reached the outputs
+   through the tail capacitance and the pair's gate-drain capacitance. A
+   160 ohm and 96 to 122 fF low-pass at each pair gate, and M3 sized like
+   M2 so that both class-AB outputs are equal, bring it to 3.2 to 5.9% at the
+   polyphase outputs at tt (sim/lo/losplit_path.sp). A 330 ohm and 120 fF
+   low-pass stopped the pair from switching.
+
+Duty-cycle loop oscillates without the LO
+   A loop that compared the buffer output's average with 0.264 vdd and
+   steered the slicer's input held every gate low 47.3 to 48.2% at all seven
+   corners with the LO on. With the LO off the drivers are linear with a gain
+   near 100, the loop gain rises by about 70 dB, and the loop oscillated rail
+   to rail; it also held the slicer's input at DC, so the self-bias loop could
+   no longer be measured, and it settled in 48 ns at ss_cold. It was not
+   kept.
