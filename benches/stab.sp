@@ -32,13 +32,6 @@ iinj2 0 xbuf0.gate_n2 dc 0 ac 0
 xcopy3 xbuf0.stage3 back3 0 rppd w=0.5u l=80u
 vinj3 xbuf0.gate3 back3 dc 0 ac 0
 iinj3 0 xbuf0.gate3 dc 0 ac 0
-xcopy4 xbuf0.stage4 back4 0 rppd w=0.5u l=80u
-vinj4 xbuf0.sense back4 dc 0 ac 0
-iinj4 0 xbuf0.sense dc 0 ac 0
-
-* The duty-cycle loop holds gate3 at low frequencies, so it is frozen by a
-* 1 F capacitor on steer while loops 1 to 3 are measured, and released for loop 4.
-cfreeze xbuf0.steer 0 1
 
 .control
 set wr_singlescale
@@ -60,14 +53,9 @@ alter @n.xbuf0.xrf3.nr1[a1] = 0
 alter @n.xbuf0.xrf3.nr1[a2] = 0
 alter @n.xbuf0.xrf3.nr1[p1] = 0
 alter @n.xbuf0.xrf3.nr1[p2] = 0
-alter @n.xbuf0.xrs1.nr1[l] = 1
-alter @n.xbuf0.xrs1.nr1[a1] = 0
-alter @n.xbuf0.xrs1.nr1[a2] = 0
-alter @n.xbuf0.xrs1.nr1[p1] = 0
-alter @n.xbuf0.xrs1.nr1[p2] = 0
 op
 echo "operating point: gate and return of each loop"
-print v(xbuf0.gate_n1) v(back1) v(xbuf0.gate_n2) v(back2) v(xbuf0.gate3) v(back3) v(xbuf0.sense) v(back4) v(xbuf0.steer)
+print v(xbuf0.gate_n1) v(back1) v(xbuf0.gate_n2) v(back2) v(xbuf0.gate3) v(back3)
 
 * loop 1: voltage injection, then current injection
 alter @vinj1[acmag] = 1
@@ -113,21 +101,5 @@ let tv_im = imag(tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata stab_3.txt tv_re tv_im ti_re ti_im
-
-* loop 4, the duty-cycle loop, from 10 kHz
-alter cfreeze = 1e-21
-alter @vinj4[acmag] = 1
-ac dec 50 1e4 1e11
-alter @vinj4[acmag] = 0
-alter @iinj4[acmag] = 1
-ac dec 50 1e4 1e11
-alter @iinj4[acmag] = 0
-let tv = -ac7.v(back4)/ac7.v(xbuf0.sense)
-let ti = i(vinj4)/(1 - i(vinj4))
-let tv_re = real(tv)
-let tv_im = imag(tv)
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata stab_4.txt tv_re tv_im ti_re ti_im
 .endc
 .end

@@ -33,26 +33,5 @@ append s [dev nmos 0 600 [nmos MN4 6u 0.13u 2] {D stage4 G stage3 S vss B vss} "
 append s [dev pmos 250 600 [pmos MP4 12u 0.13u 2] {S vdd G stage3 D stage4 B vdd} "fanout 1.5"]
 append s [dev nmos 500 600 [nmos MN5 22u 0.13u 4] {D out G stage4 S vss B vss} "160 fF of quad gates and wire, fall under 40 ps at ss_cold"]
 append s [dev pmos 750 600 [pmos MP5 44u 0.13u 8] {S vdd G stage4 D out B vdd} "drives the gates high"]
-# duty-cycle sense: first driver output averaged and halved, against a filtered share of vdd
-append s [dev res 0 900 [res RS1 0.5u 80u] {P stage4 M sense} "42 kohm, light load on the driver"]
-append s [dev res 250 900 [res RS2 0.5u 80u] {P sense M vss} "halves the average for the PMOS pair"]
-append s [dev cap 500 900 [cap CS 6u 6u] {c0 sense c1 vss} "54 fF, with the pair gate a 70 MHz pole"]
-append s [dev res 750 900 [res RR1 0.5u 266u] {P vdd M reference} "top of the 0.2315 vdd reference"]
-append s [dev res 1000 900 [res RR2 0.5u 80u] {P reference M vss} "stage4 high 46.3%, gates low 47.5%"]
-append s [dev cap 1250 900 [cap CR 6u 6u] {c0 reference c1 vss} "54 fF, same delay as the sense"]
-
-# error integrator
-append s [dev pmos 0 1200 [pmos MT 0.5u 0.13u 1] {S vdd G bias_p D tail B vdd} "9 uA at tt, 5 uA at ss_cold"]
-append s [dev pmos 250 1200 [pmos MS 4u 1u 1] {S tail G sense D mirror B vdd} "inputs near 0.28 V"]
-append s [dev pmos 500 1200 [pmos MR 4u 1u 1] {S tail G reference D steer B vdd} "steer rises when stage4 is high too long"]
-append s [dev nmos 750 1200 [nmos MLR 1u 2u 1] {D mirror G mirror S vss B vss} "mirror load"]
-append s [dev nmos 1000 1200 [nmos MLS 1u 2u 1] {D steer G mirror S vss B vss} "mirror load"]
-append s [dev res 1250 1200 [res RZ 0.5u 40u] {P steer M integrator} "21 kohm, zero for phase margin"]
-append s [dev cap 1500 1200 [cap CIL 10u 10u] {c0 integrator c1 vss} "lower half of the integrator"]
-append s [dev cap 1750 1200 [cap CIH 8u 8u] {c0 vdd c1 integrator} "upper half, starts steer near its final level"]
-
-# steering current into the slicer gate, returned through RF3
-append s [dev pmos 0 1500 [pmos MU 0.3u 0.5u 1] {S vdd G bias_p D gate3 B vdd} "fixed source of a few uA"]
-append s [dev nmos 250 1500 [nmos MD 0.3u 0.5u 1] {D gate3 G steer S vss B vss} "sinks more as steer rises"]
 emit figlo_lobuf.sch $s
 symbol [file join $output figlo_lobuf.sym] {in in l out out r vdd inout l vss inout l}
