@@ -165,3 +165,20 @@ Duty-cycle loop oscillates without the LO
    to rail; it also held the slicer's input at DC, so the self-bias loop could
    no longer be measured, and it settled in 48 ns at ss_cold. It was not
    kept.
+
+Duty-cycle loop, second attempt
+   Sensing the first driver's output instead of the final output and
+   steering the slicer's input again held the low time at 47.5 to 48.4% at
+   tt, ss_hot, ss_cold and ff_cold with the LO on (sim testbench, 60 ns).
+   With the LO off, the slicer and the first driver sit at their trip points
+   with about 30 dB of gain between them, so the loop gain is about 28 dB
+   higher than with the LO on, and the driver's Miller pole turns the phase
+   past -135 degrees between 60 and 150 MHz. The loop then had -43 degrees of
+   margin at tt (stab). Compensating it for the LO-off case leaves a
+   crossover near 1.5 MHz with the LO on, a time constant near 100 ns
+   against the 100 ns start-up limit, and cutting its gain instead leaves no
+   regulation with the LO on. Sensing the slicer output gave 33 to 38% at
+   ss_cold, because its slow edges do not track the drivers' trip points.
+   The loop was not kept. A detector that lowers the loop gain when the LO
+   is absent is the remaining idea; the break-before-make window stays open
+   (doc/design_review.rst, DR1).
