@@ -88,7 +88,7 @@ Compression at a corner crossing
    -0.03 dB at tt), but its 14 dB of gain puts about 135 mV peak
    differential at the IF amplifier's input, where the amplifier compresses.
    A 2 kohm rppd across the tank lowers the core's gain by 2.6 dB at tt, and
-   the same bench now gives -0.69 dB at ff_cold_wcs and -0.25 dB at tt. The
+   the same bench then gave -0.69 dB at ff_cold_wcs and -0.25 dB at tt. The
    channel gain at tt fell from 18.7 to 16.1 dB, still far above the 6 dB row.
 
 LO path

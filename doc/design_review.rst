@@ -29,10 +29,13 @@ Findings
        budget
      - sim/core/core_overlap.sp (pulse LO at 47% and 53%, before the tank
        damping resistor): gain 14.6 to 10.9 dB at tt and 14.1 to 11.2 dB at
-       ss_hot. The startup bench prints each gate's low time: 49.6 to 50.2%
-       at tt, 48.6 to 50.6% at ss_hot, 45.8 to 49.5% at ss_cold, 48.7 to
-       49.4% at ff_cold. **Open**: the 46 to 49% window is not met at tt and
-       ss_hot. The gain row holds with 10 dB of margin (15.95 dB at ss_hot).
+       ss_hot. The startup bench prints each gate's low time: 49.6 to 49.9%
+       at tt, 48.2 to 48.8% at ss_hot, 46.0 to 46.9% at ss_cold, 49.3 to
+       49.7% at ff_cold, complementary phases within 0.25%. **Open**: the
+       window is missed by up to 0.9% at tt and ff_cold and by 0.03% at
+       ss_cold. Two duty-cycle loops were tried and not kept
+       (doc/design_notes.rst). The gain row holds with 10 dB of margin
+       (16.1 dB at tt, the lowest corner).
    * - DR2
      - A long-channel first inverter trips 40 to 100 mV off its minimum-length
        follower, moving the low time 2 to 7%
@@ -50,30 +53,32 @@ Findings
        single-ended buffers and moves their duty 5 to 12%
      - serious
      - rppd-loaded NMOS pair with a mirrored tail inside figlo_losplit
-     - sim/lo/lo_path.sp at tt, 0 dBm: second harmonic at the polyphase
-       outputs 3.3 to 19% of the fundamental. **Open**: the 200 um tail device
-       is low in impedance at 5.2 GHz and passes the common mode. The
-       complementary low times differ by 0.3% at tt and 1.5% at ss_cold
-       (startup).
+     - sim/lo/losplit_path.sp at 0 dBm: second harmonic at the polyphase
+       outputs 3.2 to 5.7% of the fundamental at tt, 2.9 to 5.8% at ss_cold,
+       2.7 to 6.0% at ss_hot, 4.2 to 8.3% at ff_cold, after a low-pass at the
+       pair's gates and equal class-AB outputs (it was 3.3 to 19% at tt).
+       **Open** against 5% on ph0 and ph180. The complementary low times
+       differ by at most 0.25% (startup, all four corners).
    * - DR4
      - 0.41 V is needed on lo_p and lo_n for 250 mV per phase, and M1's gate
        limits the class-AB output to about 0.4 V
      - serious
      - The pair of DR3 gives 0.45 V peak per side
-     - sim/lo/lo_path.sp: lo_p and lo_n 0.36 V at tt, 0.35 V at ss_cold,
-       0.32 V at ss_hot; buffer inputs 0.15 to 0.22 V. **Open** against the
-       plan. The buffers still switch rail to rail at every corner (startup:
-       9.6 ns at tt, 30.0 ns at ss_cold).
+     - sim/lo/losplit_path.sp: lo_p and lo_n 0.41 V at tt, 0.42 V at
+       ss_cold, 0.375 V at ss_hot, with PMOS-sourced loads (0.36 V before);
+       buffer inputs 0.175 to 0.247 V. **Open** against the plan. The buffers
+       still switch rail to rail at every corner (startup: 16.1 ns at tt,
+       41.9 ns at ss_cold).
    * - DR5
      - 50 mV of common-mode 2 fLO ripple through a -27 dB path gives 37 dB of
        isolation, under 40 dB
      - serious
      - Common-mode ripple under 15 mV, reverse path per tail under -33 dB,
        part of the tank capacitance between the tails
-     - iso: common-mode ripple 0.73 mV at tt, 9.1 mV at ss_hot, 14.1 mV at
-       ss_cold, 4.0 mV at ff_cold; reverse path, common mode, -34.9 dB at
+     - iso: common-mode ripple 3.0 mV at tt, 7.6 mV at ss_hot, 10.0 mV at
+       ss_cold, 0.3 mV at ff_cold; reverse path, common mode, -34.9 dB at
        5.2 GHz at tt (-34.7 to -35.5 dB over corners). Isolation at 5.2 GHz
-       at least 62.7 dB (ss_cold), and 73.8 dB over 10 mismatch seeds at tt.
+       at least 65.6 dB (ss_cold), and 65.9 dB over 10 mismatch seeds at tt.
        Met.
    * - DR6
      - At ss_cold M1 needs about 110 um, rf_in carries 0.3 pF and S11 reaches
@@ -83,33 +88,33 @@ Findings
        0.9 V, bias nodes 0.15 V under vdd, rf_in under 220 fF
      - M1 is 40 um; sim/core/core_op.sp at ss_cold: input node 0.203 V, M1
        gate 0.885 V (0.195 V under vdd). conv: rf_in capacitance 195 to
-       218 fF over the four corners, S11 -14.1 dB or better. Met.
+       218 fF over the four corners, S11 -14.0 dB or better. Met.
    * - DR7
      - 60 channel transients of 3 CPU minutes make sign-off 47 minutes on
        8 cores and 138 on 2
      - fatal
      - conv runs its three transients itself, 40 ns transients, startup on
        the LO path alone, faults aimed at short benches
-     - ``signoff sim signoff/figlo.toml conv --corner ss_cold``: 73 s of CPU
-       for the three transients. A whole ``signoff run``: 2 min 41 s on
-       8 cores, 15.5 CPU minutes. The CI wall time is in the README. Met.
+     - ``signoff sim signoff/figlo.toml conv --corner ss_cold``: 84 s of CPU
+       for the three transients. A whole ``signoff run``: 3 min 3 s on
+       8 cores, 17.3 CPU minutes. The CI wall time is in the README. Met.
    * - DR8
      - Self-mixing of the 5.2 GHz leak moves the mean offset for every seed;
        adding the rest in RSS fails one seed set in four
      - serious
      - Systematic offset under 5 mV at tt and random 3 sigma under 15 mV,
        added linearly
-     - iso at tt without mismatch: offset -0.18 mV, 5.2 GHz at rf_in
-       87.4 dB under 0 dBm. Over 10 seeds the offset lies within -10.0 and
-       +11.4 mV (mean plus and minus 3 sigma). Met.
+     - iso at tt without mismatch: offset -1.1 mV, 5.2 GHz at rf_in
+       75.1 dB under 0 dBm. Over 10 seeds the offset lies within -14.2 and
+       +16.0 mV (mean plus and minus 3 sigma). Met.
    * - DR9
      - With the LO on the splitter averages 1.8 to 2.2 times its bias and
        wide switches push the LO chain to 9.6 mA: about 21 mW
      - serious
      - Budget the splitter at its 0 dBm average and the IF load current,
        switches no wider than 30 um
-     - conv at tt: input stage and core 2.53 mA, LO path 10.34 mA, IF
-       amplifier 1.44 mA; 17.17 mW with bench bias. Switches 20 um. Met.
+     - conv at tt: input stage and core 2.53 mA, LO path 11.44 mA, IF
+       amplifier 1.44 mA; 18.48 mW with bench bias. Switches 20 um. Met.
    * - R2-1
      - Rows marked extracted are judged on the schematic, so a layout that
        cut the gain from 8 to 5 dB would still pass

@@ -12,8 +12,8 @@ larger of the two products.
 =======================================  ==========  ======  =============
 Run                                      IIP3        Corner  Netlist
 =======================================  ==========  ======  =============
-signoff run signoff/figlo.toml, iip3     -7.6 dBm    tt      schematic
+signoff run signoff/figlo.toml, iip3     -7.75 dBm   tt      schematic
 =======================================  ==========  ======  =============
 
 Before the damping resistor across the tank was added, the same bench gave
--10.3 dBm.
+-10.3 dBm, and -7.6 dBm before the LO splitter was changed.

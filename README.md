@@ -35,20 +35,20 @@ worst figure and its corner are given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Conversion gain at tt (function) | at least 6 dB | 16.05 dB | conv, tt |
-| Conversion gain | at least 6 dB | 15.95 dB | conv, ss_hot |
-| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 41.7 dB | conv, ff_cold |
-| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 87.5 dB | iso, ff_cold |
-| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 62.7 dB | iso, ss_cold |
-| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 75.2 dB | iso, tt seed 6 |
-| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 73.8 dB | iso, tt seed 1 |
-| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | 11.4 mV | iso, tt |
-| S11 at 5.25 GHz | at most -10 dB | -14.1 dB | conv, ss_hot |
-| Gain change at -22 dBm | within 1 dB | -0.37 dB | conv, ss_hot |
-| Power with bench bias, typical | at most 20 mW | 17.17 mW | conv, tt |
-| IIP3, stretch, typical | at least -12 dBm | -7.6 dBm | iip3, tt |
+| Conversion gain at tt (function) | at least 6 dB | 16.10 dB | conv, tt |
+| Conversion gain | at least 6 dB | 16.10 dB | conv, tt |
+| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 51.9 dB | conv, ff_cold |
+| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 93.3 dB | iso, ff_cold |
+| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 65.6 dB | iso, ss_cold |
+| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 78.8 dB | iso, tt seed 2 |
+| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 65.9 dB | iso, tt seed 6 |
+| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | 16.0 mV | iso, tt |
+| S11 at 5.25 GHz | at most -10 dB | -14.0 dB | conv, ss_hot |
+| Gain change at -22 dBm | within 1 dB | -0.38 dB | conv, ss_hot |
+| Power with bench bias, typical | at most 20 mW | 18.48 mW | conv, tt |
+| IIP3, stretch, typical | at least -12 dBm | -7.75 dBm | iip3, tt |
 | Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold |
-| Start-up after a 10 ns supply ramp | at most 100 ns | 30.0 ns | startup, ss_cold |
+| Start-up after a 10 ns supply ramp | at most 100 ns | 41.9 ns | startup, ss_cold |
 | Model gain against the transistors | within 0.5 dB | not built | model |
 
 The specification asks for the rows marked extracted to hold on the drawn and
@@ -60,8 +60,8 @@ doc/design_review.rst gives the runs behind them.
 
 The conversion bench at the corner crossings is recorded in doc/crossings.rst.
 One conversion run at ss_cold (three 40 ns transients of the whole channel)
-takes 73 s of CPU; a whole `signoff run` takes 2 min 41 s on 8 cores
-(15.5 CPU minutes), and the whole of `bash .ci/run` in a fresh clone took 2 min 43 s of wall time on this 8-core machine.
+takes 84 s of CPU; a whole `signoff run` takes 3 min 3 s on 8 cores
+(17.3 CPU minutes). CI_WALL_TIME
 
 ## Running it
 
