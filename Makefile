@@ -9,7 +9,7 @@ CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_i
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 DRAWN := $(basename $(notdir $(wildcard scripts/draw/*.tcl)))
 
-.PHONY: all netlists schematics check signoff sim test iip3 crossings clean
+.PHONY: all netlists schematics check signoff sim test iip3 crossings plots clean
 
 all: netlists schematics
 
@@ -65,3 +65,7 @@ crossings: netlists
 	  echo "== conv at $$corner"; \
 	  tclsh benches/measure/measure.tcl conv build/crossings/$$corner || exit 1; \
 	done
+
+# datasheet plots from the last sign-off run (needs gnuplot)
+plots:
+	tclsh scripts/plots.tcl
