@@ -19,8 +19,8 @@ Gain at 2 LO over LO plus IF response       58.6 dB         51.9 dB (ff)    at l
 LO-to-RF isolation at 2.6 GHz               99.9 dB         93.3 dB (ff)    at least 40 dB
 LO-to-RF isolation at 5.2 GHz               75.1 dB         65.6 dB (ss)    at least 40 dB
 IF offset, 3 sigma band of 10 seeds         -14.2/+16.0 mV                  within 25 mV
-S11 at 5.25 GHz                             -14.6 dB        -14.0 dB        at most -10 dB
-Gain change at -22 dBm                      -0.21 dB        -0.38 dB        within 1 dB
+S11 at 5.25 GHz                             -14.6 dB        -14.0 dB (ss)   at most -10 dB
+Gain change at -22 dBm                      -0.25 dB        -0.38 dB (ss)   within 1 dB
 IIP3 (tones at 5.25 and 5.26 GHz)           -7.75 dBm                       at least -12 dBm
 Supply power with bench bias                18.48 mW                        at most 20 mW
 Start-up after a 10 ns supply ramp          16.1 ns         41.9 ns (ss)    at most 100 ns
