@@ -79,8 +79,10 @@ make test       # project tests, then signoff run on every configuration
 
 `make test` is what CI runs (`bash .ci/run` installs what is missing first).
 `make sim` runs the conversion bench at the typical corner and prints its
-figures, and `make iip3` runs the stretch two-tone row and records it in
-build/iip3.log.
+figures, `make iip3` runs the stretch two-tone row into build/iip3.log
+(recorded in doc/iip3.rst), `make crossings` runs the conversion bench at the
+corner crossings (doc/crossings.rst), and `make plots` redraws the
+datasheet's plots from the last sign-off run (it needs gnuplot).
 
 To run one bench at one corner while designing:
 
@@ -120,4 +122,4 @@ one supply serves.
 | sim/ | block testbenches used while designing |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests (`tclsh tests/all.tcl`) |
-| doc/ | design review, changes, design notes, operating points |
+| doc/ | datasheet and its plots, design review, changes, design notes, operating points, crossings |
