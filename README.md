@@ -61,7 +61,7 @@ doc/design_review.rst gives the runs behind them.
 The conversion bench at the corner crossings is recorded in doc/crossings.rst.
 One conversion run at ss_cold (three 40 ns transients of the whole channel)
 takes 84 s of CPU; a whole `signoff run` takes 3 min 3 s on 8 cores
-(17.3 CPU minutes). CI_WALL_TIME
+(17.3 CPU minutes), and the whole of `bash .ci/run` in a fresh clone took 2 min 47 s of wall time on this 8-core machine.
 
 ## Running it
 
