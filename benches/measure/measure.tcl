@@ -40,7 +40,7 @@ proc measure::conv {dir} {
     set impedance [wave::divide $voltage $current]
     set s11 [wave::db20 [wave::magnitude [wave::reflection $impedance]]]
     set admittance [wave::divide {1.0 0.0} $impedance]
-    set cin [expr {[lindex $admittance 1] / (2.0 * acos(-1.0) * $rf)}]
+    set cin [expr {[lindex $admittance 1] / (2.0 * $wave::pi * $rf)}]
 
     say gain_db $gain
     say s11_db $s11
@@ -123,11 +123,10 @@ proc measure::return_ratio {tv ti} {
 
 # phase margin of one loop from its return ratio over frequency
 proc measure::phase_margin {frequency ratio} {
-    set pi [expr {acos(-1.0)}]
     set phase {}
     set previous ""
     foreach z $ratio {
-        set angle [expr {atan2([lindex $z 1], [lindex $z 0]) * 180.0 / $pi}]
+        set angle [expr {atan2([lindex $z 1], [lindex $z 0]) * 180.0 / $wave::pi}]
         if {$previous ne ""} {
             while {$angle - $previous > 180.0} {
                 set angle [expr {$angle - 360.0}]
@@ -187,7 +186,6 @@ proc measure::settled {time supply values period} {
     set step [expr {[lindex $time 1] - [lindex $time 0]}]
     set span [expr {max(1, int(round($period / $step)))}]
     set last [expr {[llength $time] - 1}]
-    set first_good ""
     for {set end $last} {$end - $span >= 0} {incr end -$span} {
         set begin [expr {$end - $span}]
         set window [lrange $values $begin $end]
@@ -277,18 +275,19 @@ proc measure::startup {dir} {
         error "run shorter than the 10 ns measuring window"
     }
     set window [lrange $time end-$count end]
-    set level [wave::mean [lrange $supply end-$count end]]
+    set window_supply [lrange $supply end-$count end]
+    set level [wave::mean $window_supply]
     set worst_rise 0.0
     set worst_fall 0.0
     foreach phase $phases {
         set values [lrange [wave::column $table $phase] end-$count end]
-        set low($phase) [low_share $values [lrange $supply end-$count end]]
+        set low($phase) [low_share $values $window_supply]
         say low_${phase}_pct $low($phase)
         lassign [edges $window $values $level] rise fall
         set worst_rise [expr {max($worst_rise, $rise)}]
         set worst_fall [expr {max($worst_fall, $fall)}]
         lassign [wave::phasor $window $values $lo] re im
-        set angle($phase) [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+        set angle($phase) [expr {atan2($im, $re) * 180.0 / $wave::pi}]
     }
     say low_min_pct [tcl::mathfunc::min {*}[lmap p $phases {set low($p)}]]
     say low_max_pct [tcl::mathfunc::max {*}[lmap p $phases {set low($p)}]]
