@@ -5,11 +5,11 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp
+CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp figlo_rfcore
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 DRAWN := $(basename $(notdir $(wildcard scripts/draw/*.tcl)))
 
-.PHONY: all netlists schematics check signoff sim test iip3 crossings plots clean
+.PHONY: all netlists schematics check signoff sim test iip3 crossings plots clean layout
 
 all: netlists schematics
 
@@ -49,23 +49,37 @@ build/draw/%.sch: scripts/draw/%.tcl scripts/schematic.tcl
 build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build -N $*.spice \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build
 
-# conversion bench at the corner crossings, recorded in doc/crossings.rst
+# channel benches at the corner crossings, recorded in doc/crossings.rst
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
+CROSSING_BENCHES := conv iso stab startup
 crossings: netlists
-	@for corner in $(CROSSINGS); do \
-	  tclsh scripts/blocksim.tcl benches/conv.sp $$corner build/crossings/$$corner --cells > build/crossings.$$corner.log 2>&1 & \
-	done; wait
-	@for corner in $(CROSSINGS); do \
-	  echo "== conv at $$corner"; \
-	  tclsh benches/measure/measure.tcl conv build/crossings/$$corner || exit 1; \
-	done
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1 --cells $(CROSSING_NETLIST) > build/crossings.$$0.$$1.log 2>&1'
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || exit 1; \
+	done; done
 
 # datasheet plots from the last sign-off run (needs gnuplot)
 plots:
 	tclsh scripts/plots.tcl
+
+# drawn cells: one Magic script each, run in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := figlo_rfin figlo_quad figlo_rfcore
+
+layout: $(addprefix build/layout/,$(addsuffix .mag,$(LAYOUTS)))
+
+build/layout/%.mag: scripts/layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -f $@ || { echo "no layout $@"; exit 1; }
+
+build/layout/figlo_rfcore.mag: build/layout/figlo_rfin.mag build/layout/figlo_quad.mag
+build/figlo_rfcore.spice: cells/figlo_rfin.sch cells/figlo_quad.sch cells/figlo_rfin.sym cells/figlo_quad.sym

@@ -1,6 +1,5 @@
 FIGLO conversion gain, match, power, fundamental rejection and compression
 .include $ROOT/spice/figlo_inductor.spice
-.include $ROOT/spice/figlo_core.spice
 .include $ROOT/spice/figlo.spice
 
 * RF tone: open-circuit peak of -40 dBm available, 6.325 mV
@@ -32,7 +31,7 @@ clp if_p 0 0.5p
 rln if_n 0 5k
 cln if_n 0 0.5p
 
-xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd_rf vdd_lo vdd_if 0 figlo
+xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd_rf vdd_lo vdd_if 0 0 0 figlo
 
 .control
 set wr_singlescale

@@ -1,6 +1,5 @@
 FIGLO two-tone intercept
 .include $ROOT/spice/figlo_inductor.spice
-.include $ROOT/spice/figlo_core.spice
 .include $ROOT/spice/figlo.spice
 
 * two tones of -30 dBm available each, open-circuit peak 20 mV
@@ -26,7 +25,7 @@ clp if_p 0 0.5p
 rln if_n 0 5k
 cln if_n 0 0.5p
 
-xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd vdd vdd 0 figlo
+xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd vdd vdd 0 0 0 figlo
 
 .control
 set wr_singlescale

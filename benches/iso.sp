@@ -1,6 +1,5 @@
 FIGLO LO-to-RF isolation and IF offset
 .include $ROOT/spice/figlo_inductor.spice
-.include $ROOT/spice/figlo_core.spice
 .include $ROOT/spice/figlo.spice
 
 * injected current for the reverse-path AC run, 1 mA into each tail
@@ -24,7 +23,7 @@ clp if_p 0 0.5p
 rln if_n 0 5k
 cln if_n 0 0.5p
 
-xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd vdd vdd 0 figlo
+xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd vdd vdd 0 0 0 figlo
 
 * reverse-path probes, idle in the transient
 itail_p 0 xdut.tail_p dc 0 ac 1m

@@ -20,7 +20,11 @@ xbuf0 ph0 lo0 vdd 0 figlo_lobuf
 xbuf90 ph90 lo90 vdd 0 figlo_lobuf
 xbuf180 ph180 lo180 vdd 0 figlo_lobuf
 xbuf270 ph270 lo270 vdd 0 figlo_lobuf
-xquad vdd vdd lo0 lo90 lo180 lo270 vdd vdd vdd 0 figlo_quad
+
+* drawn core as the gate load, tails held at vdd, RF port terminated
+ibrf vdd ib_rf 100u
+rrf rf_in 0 50
+xrfcore rf_in lo0 lo90 lo180 lo270 mix_p mix_n vdd vdd ib_rf vdd 0 figlo_rfcore
 
 * rebuilt feedback resistors and injection sources
 xcopy1 xbuf0.stage1 back1 0 rppd w=0.5u l=80u

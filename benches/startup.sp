@@ -15,8 +15,10 @@ xbuf90 ph90 lo90 vdd 0 figlo_lobuf
 xbuf180 ph180 lo180 vdd 0 figlo_lobuf
 xbuf270 ph270 lo270 vdd 0 figlo_lobuf
 
-* quad as the gate load, tails and outputs at vdd
-xquad vdd vdd lo0 lo90 lo180 lo270 vdd vdd vdd 0 figlo_quad
+* drawn core as the gate load, tails held at vdd, RF port terminated
+ibrf vdd ib_rf pwl(0 0 10n 100u)
+rrf rf_in 0 50
+xrfcore rf_in lo0 lo90 lo180 lo270 mix_p mix_n vdd vdd ib_rf vdd 0 figlo_rfcore
 
 * channel wire estimates
 cw_lo_in lo_in 0 10f

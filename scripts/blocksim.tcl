@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # Block simulation at one corner
 #
-# usage: tclsh scripts/blocksim.tcl DECK CORNER ?RUNDIR? ?--cells?
+# usage: tclsh scripts/blocksim.tcl DECK CORNER ?RUNDIR? ?--cells? ?--extracted? ?NAME=VALUE ...?
 # DECK is a plain ngspice deck without models, temperature or supply value;
 # it uses {vdd} and includes its cells through paths relative to the project.
-# With --cells, the leaf cells' netlists from build/ are included too, as
-# signoff does for a sign-off bench.
+# With --cells, the channel's cell netlists from build/ are included too, as
+# signoff does for a sign-off bench; with --extracted, the drawn core comes
+# from build/extracted/figlo_rfcore.spice (signoff extract). NAME=VALUE
+# sets a deck parameter over the deck's own value.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -21,9 +23,12 @@ set corners {
 }
 
 set cells [expr {"--cells" in $argv}]
-set argv [lsearch -all -inline -not -exact $argv --cells]
+set extracted [expr {"--extracted" in $argv}]
+set argv [lsearch -all -inline -not -regexp $argv {^--(cells|extracted)$}]
+set overrides [lsearch -all -inline -regexp $argv {^[A-Za-z_]\w*=}]
+set argv [lsearch -all -inline -not -regexp $argv {^[A-Za-z_]\w*=}]
 if {[llength $argv] < 2} {
-    puts stderr "usage: blocksim.tcl DECK CORNER ?RUNDIR? ?--cells?"
+    puts stderr "usage: blocksim.tcl DECK CORNER ?RUNDIR? ?--cells? ?--extracted? ?NAME=VALUE ...?"
     exit 2
 }
 lassign $argv deck corner rundir
@@ -66,11 +71,26 @@ puts $out ".option reltol=1e-4 method=gear"
 puts $out ".temp $temp"
 puts $out ".param vdd=$vdd"
 if {$cells} {
-    foreach netlist [lsort [glob -directory [file join $root build] figlo_*.spice]] {
+    foreach cell {figlo_rfcore figlo_losplit figlo_polyphase figlo_lobuf figlo_ifamp} {
+        set netlist [file join $root build $cell.spice]
+        if {$extracted && $cell eq "figlo_rfcore"} {
+            set netlist [file join $root build extracted $cell.spice]
+        }
+        if {![file readable $netlist]} {
+            puts stderr "blocksim: no netlist $netlist"
+            exit 2
+        }
         puts $out ".include $netlist"
     }
 }
-puts $out [string map [list {$ROOT} $root] [join [lrange [split $body \n] 1 end] \n]]
+# put the overrides ahead of the control section, where they win
+set lines [lrange [split [string map [list {$ROOT} $root] $body] \n] 1 end]
+set at [lsearch -regexp $lines {^\s*\.(control|end)\s*$}]
+if {$at < 0} {
+    set at [llength $lines]
+}
+set lines [linsert $lines $at {*}[lmap setting $overrides {string cat ".param " $setting}]]
+puts $out [join $lines \n]
 close $out
 
 # run ngspice in the run folder

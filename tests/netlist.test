@@ -75,7 +75,7 @@ foreach cell $cells {
 test channel-ports {every instance in the channel matches its cell's port count} -body {
     set wrong {}
     dict for {cell uses} [channel_instances] {
-        if {$cell in $cells} {
+        if {$cell in $cells || $cell eq "figlo_rfcore"} {
             set path [file join $root build $cell.spice]
         } else {
             set path [file join $root spice $cell.spice]
@@ -93,7 +93,37 @@ test channel-ports {every instance in the channel matches its cell's port count}
 test channel-complete {the channel holds every leaf cell and four buffers} -body {
     set uses [channel_instances]
     list [lsort [dict keys $uses]] [llength [dict get $uses figlo_lobuf]]
-} -result {{figlo_core figlo_ifamp figlo_lobuf figlo_losplit figlo_polyphase figlo_rfin} 4}
+} -result {{figlo_ifamp figlo_inductor figlo_lobuf figlo_losplit figlo_polyphase figlo_rfcore} 4}
+
+test rfcore-children {the drawn core holds the input stage and the quad, ports matched} -body {
+    lassign [subckt [file join $root build figlo_rfcore.spice] figlo_rfcore] ports elements
+    set found {}
+    foreach words $elements {
+        set cell [lindex $words end]
+        lassign [subckt [file join $root build figlo_rfcore.spice] $cell] child_ports
+        lappend found $cell [expr {[llength $words] - 2 == [llength $child_ports]}]
+    }
+    list $ports [lsort -stride 2 $found]
+} -result {{rf_in lo0 lo90 lo180 lo270 mix_p mix_n tail_p tail_n ib_rf vdd_rf vss_rf} {figlo_quad 1 figlo_rfin 1}}
+
+test ground-split {each section returns to its own ground pin} -body {
+    lassign [subckt [file join $root spice figlo.spice] figlo] ports elements
+    set wrong {}
+    foreach words $elements {
+        set name [string tolower [lindex $words 0]]
+        switch -glob -- $name {
+            xrfcore {set expected vss_rf}
+            xsplit - xpoly - xbuf* {set expected vss_lo}
+            xifamp {set expected vss_if}
+            default {continue}
+        }
+        set grounds [lsearch -all -inline -glob [lrange $words 1 end-1] vss*]
+        if {$grounds ne [list $expected]} {
+            lappend wrong "$name: $grounds"
+        }
+    }
+    list [lrange $ports end-2 end] $wrong
+} -result {{vss_rf vss_lo vss_if} {}}
 
 test missing-netlist {a missing netlist fails} -body {
     subckt [file join $root build nocell.spice] nocell

@@ -1,9 +1,6 @@
 Core gain against LO low time
 .param tlo={1/2.6e9} tedge=30p lowfrac=0.47
-.include $ROOT/build/figlo_rfin.spice
-.include $ROOT/build/figlo_quad.spice
 .include $ROOT/spice/figlo_inductor.spice
-.include $ROOT/spice/figlo_core.spice
 
 * supply and bench bias
 Vdd vdd 0 {vdd}
@@ -25,8 +22,9 @@ Rlo180 src180 lo180 50
 Rlo270 src270 lo270 50
 
 * input stage and core
-Xrfin rf_in tail_p tail_n ib_rf vdd 0 figlo_rfin
-Xcore tail_p tail_n lo0 lo90 lo180 lo270 mix_p mix_n vdd 0 figlo_core
+Xrfcore rf_in lo0 lo90 lo180 lo270 mix_p mix_n tail_p tail_n ib_rf vdd 0 figlo_rfcore
+Xtank_p vdd tail_p figlo_inductor
+Xtank_n vdd tail_n figlo_inductor
 
 * wire load estimate on the tails
 Cwire_p tail_p 0 15f
