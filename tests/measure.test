@@ -150,6 +150,30 @@ test conv-missing {a missing run fails the bench} -body {
     exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] conv $dir
 } -returnCodes error -match glob -result {*no waveform file*}
 
+test rfcore-figures {8 mV at the mix nodes and 40 mV at the IF for a 5 mV port} -body {
+    set dir [makeDirectory rfcore_known $work]
+    table [file join $dir rfcore.txt] 2.5e-12 20e-9 {
+        mix_diff {0.008 * cos(2 * $pi * 50e6 * $t) + 0.002 * cos(2 * $pi * 5.25e9 * $t)}
+        if_diff {-0.04 * sin(2 * $pi * 50e6 * $t) + 0.6}
+        port_v {0.005 * cos(2 * $pi * 5.25e9 * $t) + 0.02 * cos(2 * $pi * 50e6 * $t)}
+    }
+    set output [exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] rfcore $dir]
+    foreach line [split $output \n] {
+        lassign [split $line =] name value
+        set figure([string trim $name]) [string trim $value]
+    }
+    list [near $figure(gain_db) 4.0824 1e-3] [near $figure(if_gain_db) 18.0618 1e-3]
+} -result {1 1}
+
+test rfcore-missing-column {a table without the mix nodes fails} -body {
+    set dir [makeDirectory rfcore_short $work]
+    table [file join $dir rfcore.txt] 2.5e-12 20e-9 {
+        if_diff {0.04 * cos(2 * $pi * 50e6 * $t)}
+        port_v {0.005 * cos(2 * $pi * 5.25e9 * $t)}
+    }
+    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] rfcore $dir
+} -returnCodes error -match glob -result {*mix_diff*}
+
 test iso-figures {a -45 dBm LO and a -52 dBm 2 LO leak, 4 mV offset} -body {
     set dir [makeDirectory iso_known $work]
     set lo_peak [expr {sqrt(2 * 50 * 1e-3 * pow(10, -4.5))}]

@@ -17,10 +17,10 @@ proc measure::say {name value} {
 }
 
 # conversion gain of one run: IF amplitude over port amplitude at f
-proc measure::gain {table f} {
+proc measure::gain {table f {output if_diff}} {
     variable if
     set time [wave::column $table time]
-    set out [wave::phasor $time [wave::column $table if_diff] $if]
+    set out [wave::phasor $time [wave::column $table $output] $if]
     set in [wave::phasor $time [wave::column $table port_v] $f]
     return [wave::db20 [expr {[wave::magnitude $out] / [wave::magnitude $in]}]]
 }
@@ -61,6 +61,15 @@ proc measure::conv {dir} {
     set gain_large [gain $large $rf]
     say gain_large_db $gain_large
     say gain_change_db [expr {$gain_large - $gain}]
+}
+
+proc measure::rfcore {dir} {
+    variable rf
+    set table [wave::read [file join $dir rfcore.txt]]
+
+    # core gain at the IF amplifier's input, and through it
+    say gain_db [gain $table $rf mix_diff]
+    say if_gain_db [gain $table $rf if_diff]
 }
 
 proc measure::iso {dir} {
@@ -314,7 +323,7 @@ if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
         }
         set dir $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {conv iso iip3 stab startup}} {
+    if {$bench ni {conv rfcore iso iip3 stab startup}} {
         puts stderr "measure: unknown bench '$bench'"
         exit 2
     }
