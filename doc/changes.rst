@@ -32,8 +32,9 @@ so that an on-chip PMOS mirror can feed it in the product.
 The LO splitter uses the same stage and adds an rppd-loaded NMOS differential
 pair in the same cell. The pair rejects the class-AB stage's common-mode second
 harmonic, which the polyphase filter would otherwise turn into unequal duty
-cycles on the I and Q phases, and gives the polyphase at least 0.45 V peak per
-side.
+cycles on the I and Q phases. It drives the polyphase with 0.41 V peak per
+side at tt, 0.42 V at ss_cold and 0.375 V at ss_hot (sim/lo/losplit_path.sp,
+schematic), short of its 0.45 V budget.
 
 LO generation and buffers
 -------------------------
