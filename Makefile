@@ -7,11 +7,10 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp figlo_rfcore
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
-DRAWN := $(basename $(notdir $(wildcard scripts/draw/*.tcl)))
 
-.PHONY: all netlists schematics check signoff sim test iip3 crossings plots clean layout
+.PHONY: all netlists check signoff sim test iip3 crossings plots clean layout
 
-all: netlists schematics
+all: netlists
 
 netlists: $(NETLISTS)
 
@@ -20,7 +19,7 @@ check: netlists
 	tclsh tests/all.tcl
 
 # whole sign-off, every configuration
-signoff: netlists schematics
+signoff: netlists
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -37,13 +36,6 @@ sim: netlists
 # stretch row, recorded in doc/iip3.rst
 iip3: netlists
 	signoff sim signoff/figlo.toml iip3 --corner tt | tee build/iip3.log
-
-# redraw the generated schematics into build/draw, for comparison with cells/
-schematics: $(addprefix build/draw/,$(addsuffix .sch,$(DRAWN)))
-
-build/draw/%.sch: scripts/draw/%.tcl scripts/schematic.tcl
-	@mkdir -p build/draw
-	tclsh $< build/draw
 
 # netlist one leaf cell as a subcircuit
 build/%.spice: cells/%.sch
