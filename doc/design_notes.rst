@@ -129,12 +129,12 @@ Duty cycle from a skewed driver
    scales with the corner's gate delay. The drivers are back to a 1:2 ratio
    and the low time is about 50% at tt (DR1, open).
 
-Drawing scripts wrote outside the project
-   The schematic library computed its default output folder from the sourced
-   file's location with one level too many, so a drawing script run without
-   an argument wrote to a folder beside the project. The default now points at
-   cells/, and the sign-off comparison of each committed schematic with a
-   fresh drawing in build/draw catches a stale copy.
+Schematics that showed no topology
+   The first leaf schematics were written by a Tcl script as devices with a
+   net label on every pin, so the circuit could not be read from the drawing.
+   They are now drawn in xschem with wires, and the writer is gone. The sorted
+   netlists before and after were compared once and hold the same devices,
+   sizes and nets.
 
 Splitter swing against headroom
    With a resistor load alone the splitter could not reach 0.45 V per side:

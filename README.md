@@ -115,8 +115,8 @@ one supply serves.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics and symbols |
-| scripts/draw/ | drawing scripts that generate the label-style schematics in cells/ |
+| cells/ | leaf cells and the drawn core's parent as xschem schematics and symbols |
+| scripts/layout/ | one Magic script for each drawn cell, and the KLayout step that adds the resistor marker |
 | spice/ | hand-written SPICE above the leaf cells: tank inductor, core, channel |
 | benches/ | sign-off benches (plain ngspice decks) and their measurement scripts |
 | sim/ | block testbenches used while designing |
