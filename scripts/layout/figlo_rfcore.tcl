@@ -1,0 +1,166 @@
+# Drawn RF core layout
+
+# Gap between the input stage and the quad, and the feed length above it (um)
+set gap 4.0
+set feed 4.0
+set margin 3.8
+
+set cell figlo_rfcore
+
+# Start from an empty cell, as load would read the copy left by the last run
+file delete -force ${cell}.mag
+load $cell
+box values 0um 0um 0um 0um
+cellname delete (UNNAMED)
+
+# Painting helpers
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc via {level x y} {
+    if {$level == 5} {
+        rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    } else {
+        rect m$level [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect m[expr {$level + 1}] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Read a child's extent and one pin's rectangle, in its own um
+proc extent {child} {
+    load $child
+    select top cell
+    return [box values]
+}
+
+proc pin_box {child name} {
+    load $child
+    box values 0 0 0 0
+    findlabel $name
+    return [box values]
+}
+
+# Read the children's pins before placing them
+puts "figlo_rfcore: reading the children"
+lassign [extent figlo_rfin] in_left in_bottom in_right in_top
+lassign [extent figlo_quad] quad_left quad_bottom quad_right quad_top
+foreach name {tail_p tail_n rf_in ib_rf vdd vss} {
+    set in_pin($name) [pin_box figlo_rfin $name]
+}
+foreach name {tail_p tail_n lo0 lo90 lo180 lo270 mix_p mix_n vdd vss} {
+    set quad_pin($name) [pin_box figlo_quad $name]
+}
+load $cell
+box values 0um 0um 0um 0um
+
+# Place the input stage on the axis, the quad above it
+set quad_y [expr {$in_top + $gap - $quad_bottom}]
+box values 0um 0um 0um 0um
+getcell figlo_rfin child 0 0 parent 0um 0um
+identify xrfin
+box values 0um 0um 0um 0um
+getcell figlo_quad child 0 0 parent 0um [um $quad_y]
+identify xquad
+set quad_foot [expr {$in_top + $gap}]
+set top [expr {$quad_y + $quad_top + $feed}]
+set left [expr {$in_left - $margin}]
+set right [expr {$in_right + $margin}]
+set bottom [expr {$in_bottom - $margin}]
+
+# Join the tails and run them out to both sides, mirrored
+puts "figlo_rfcore: tails"
+set tail_y [expr {$in_top + 2.8}]
+foreach name {tail_p tail_n} side {-1 1} edge [list $left $right] {
+    lassign $in_pin($name) a1 b1 a2 b2
+    lassign $quad_pin($name) c1 d1 c2 d2
+    rect m4 [expr {min($a1, $c1)}] $b1 [expr {max($a2, $c2)}] [expr {$quad_y + $d2}]
+    wire m4 1.0 [expr {($a1 + $a2) / 2.0}] $tail_y $edge $tail_y
+    pin $name m4 [expr {$edge - 0.5 * (1 + $side)}] [expr {$tail_y - 0.5}] \
+        [expr {$edge + 0.5 * (1 - $side)}] [expr {$tail_y + 0.5}]
+}
+
+# Drop the quad's vss rails on both sides onto the input stage's vss ring
+puts "figlo_rfcore: supplies"
+lassign $quad_pin(vss) v1 v2 v3 v4
+set rail [expr {($v1 + $v3) / 2.0}]
+set ring_y [expr {$in_top - 1.0}]
+foreach x [list [expr {-$rail}] $rail] {
+    wire m5 1.0 $x $ring_y $x [expr {$quad_y + $v4}]
+    stack $x $ring_y 2 5
+}
+
+# Ring the input stage with vdd on Metal3 and feed the quad from its top side
+set vdd_y [expr {$in_top + 1.2}]
+set vdd_x [expr {$in_right + 1.9}]
+set vdd_low [expr {$in_bottom - 2.0}]
+wire m3 0.8 [expr {-$vdd_x}] $vdd_y $vdd_x $vdd_y
+wire m3 0.8 [expr {-$vdd_x}] $vdd_low $vdd_x $vdd_low
+foreach x [list [expr {-$vdd_x}] $vdd_x] {
+    wire m3 0.8 $x $vdd_low $x $vdd_y
+}
+lassign $quad_pin(vdd) w1 w2 w3 w4
+set vdd_stub [expr {($w1 + $w3) / 2.0}]
+wire m2 0.6 $vdd_stub $vdd_y $vdd_stub [expr {$quad_y + $w4}]
+via 2 $vdd_stub $vdd_y
+lassign $in_pin(vdd) w1 w2 w3 w4
+wire m3 0.4 [expr {($w1 + $w3) / 2.0}] $vdd_low [expr {($w1 + $w3) / 2.0}] $w4
+
+# Carry the LO bundle, its shields and the outputs up to the top edge
+puts "figlo_rfcore: LO feeds and outputs"
+set quad_edge [expr {$quad_y + $quad_top}]
+foreach name {lo0 lo90 lo180 lo270} {
+    lassign $quad_pin($name) x1 y1 x2 y2
+    rect m3 $x1 [expr {$quad_y + $y1}] $x2 $top
+    pin $name m3 $x1 [expr {$top - 0.6}] $x2 $top
+}
+set pitch [expr {[lindex $quad_pin(lo90) 0] - [lindex $quad_pin(lo0) 0]}]
+foreach side {-1 1} {
+    set shield [expr {$side * 2.5 * $pitch}]
+    wire m3 0.3 $shield [expr {$quad_edge - 0.6}] $shield [expr {$top - 0.15}]
+}
+foreach name {mix_p mix_n} {
+    lassign $quad_pin($name) x1 y1 x2 y2
+    rect m4 $x1 [expr {$quad_y + $y1}] $x2 $top
+    pin $name m4 $x1 [expr {$top - 0.6}] $x2 $top
+}
+
+# Bring the input, bias and vss pins to the bottom edge
+puts "figlo_rfcore: bottom pins"
+foreach {name port layer} {rf_in rf_in m6 ib_rf ib_rf m4 vss vss_rf m2} {
+    lassign $in_pin($name) x1 y1 x2 y2
+    rect $layer $x1 $bottom $x2 $y2
+    pin $port $layer $x1 $bottom $x2 [expr {$bottom + 0.6}]
+}
+pin vdd_rf m3 [expr {$vdd_x - 0.4}] $bottom [expr {$vdd_x + 0.4}] $vdd_low
+
+puts [format "figlo_rfcore: cell %.2f x %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
+save $cell
+quit -noprompt
