@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp figlo_rfcore
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists check signoff sim test iip3 crossings plots clean layout
+.PHONY: all netlists check signoff sim test iip3 crossings plots clean layout layout-plot
 
 all: netlists
 
@@ -19,7 +19,7 @@ check: netlists
 	tclsh tests/all.tcl
 
 # whole sign-off, every configuration
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -58,12 +58,20 @@ crossings: netlists
 	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || exit 1; \
 	done; done
 
+# picture of the drawn core from the GDS that signoff writes
+layout-plot: layout
+	signoff extract signoff/figlo_rfcore.toml figlo_rfcore
+	$(PYTHON_EXE) scripts/layout/plot_layout.py build/extracted/figlo_rfcore.gds doc/plots/figlo_rfcore_layout.png 640
+
 # datasheet plots from the last sign-off run (needs gnuplot)
 plots:
 	tclsh scripts/plots.tcl
 
 # drawn cells: one Magic script each, run in build/layout
+# The resistor marker step needs a Python with the klayout module.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 LAYOUTS := figlo_rfin figlo_quad figlo_rfcore
 
 layout: $(addprefix build/layout/,$(addsuffix .mag,$(LAYOUTS)))

@@ -196,9 +196,10 @@ C {sg13g2_pr/cap_cmim.sym} 640 -190 0 0 {name=CTP model=cap_cmim w=2e-6 l=2e-6 m
 T {trim to vss, 6 fF} 650 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -190 0 0 {name=CTN model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 T {trim to vss, 6 fF} 1000 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 870 -340 3 0 {name=CB model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-T {46 fF between the tails lifts the common-mode
-resonance to 6.6 GHz (tank_ac, tt)} 720 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 -340 3 0 {name=CB model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {75 fF between the tails, so a 2.15 nH tank meets the
+wiring of the drawn core: differential 5.37 GHz, common
+mode 7.25 GHz (tank_ac, tt, extracted)} 720 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 870 -220 3 0 {name=RD w=1e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2 kohm across the tank, 2.6 dB less core gain
 (conv, tt) keeps the IF amplifier linear at -22 dBm} 700 -60 0 0 0.2 0.2 {}

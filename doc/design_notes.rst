@@ -182,3 +182,56 @@ Duty-cycle loop, second attempt
    The loop was not kept. A detector that lowers the loop gain when the LO
    is absent is the remaining idea; the break-before-make window stays open
    (doc/design_review.rst, DR1).
+
+Drawn core
+----------
+
+Stale layout read back
+   Magic's load command reads the .mag that the previous run left in
+   build/layout, so a rebuilt cell was painted over its old copy, which gave
+   false DRC errors and once made the extraction spin. Each layout script now
+   deletes its own .mag before it loads the cell.
+
+Children rewritten by the parent
+   The parent script first ended with writeall, which wrote figlo_rfin and
+   its devices again on the grid that the parent had rescaled. The bias
+   devices came back with L = 0.12 um, and LVS and DRC (Gat.a, V1.c) failed
+   on both cells. The parent now saves only itself.
+
+Tank detuned by the drawn wiring
+   The extracted tails carry 67.5 fF of wiring each (signoff extract), far
+   over the 25 fF of room that the tank was given. Of it, 27 fF is the
+   coupling between the interleaved source and drain strips of the four
+   switches on each tail and their mid nodes, 15 fF goes to vss and 9 fF to
+   vdd along the tail wires to the cell's edges, and 7 fF is M1's own strips.
+   With the schematic tank (3.1 nH, 46 fF between the tails) the extracted
+   core resonated at 4.75 GHz at tt, 4.82 GHz at ss_cold and 4.38 GHz at
+   ff_cold, with the common mode at 5.39 GHz at ff_cold (sim/core/tank_ac.sp,
+   extracted). Three attempts to put both slow and fast corners within
+   0.1 GHz of 5.25 GHz are recorded below, and none did.
+
+   1. 3.5 to 3.1 nH with the capacitors unchanged, on the schematic:
+      5.21, 5.29 and 4.79 GHz at tt, ss_cold and ff_cold. The two corners
+      are 0.50 GHz apart. The spread follows the on-switches' resistance,
+      which is lower at ff_cold and shows more of the IF capacitors to the
+      tails; smaller IF capacitors narrowed it (attempt 2).
+   2. IF capacitors (CMP, CMN) from 15 to 5 um on a side, on the schematic
+      at 3.1 nH: the corners came to 0.33 GHz apart, at 4.98 and 4.64 GHz,
+      with the core's gain unchanged (10.5 dB, benches/rfcore.sp, tt). Not
+      kept, because it lowered both corners and left more RF on the IF
+      amplifier's input.
+   3. On the extracted core, a smaller inductance with more capacitance
+      between the tails. At 2.4 nH with CB at 5.5 um the corners were 5.55
+      and 5.17 GHz; with CB at 7 um (75 fF) they were 5.06 and 4.79 GHz at
+      2.4 nH, 5.31 and 5.05 GHz at 2.2 nH and 5.44 and 5.20 GHz at 2.1 nH.
+      The tank is now 2.15 nH with CB at 7 um: 5.37 GHz at tt and ss_cold,
+      5.40 GHz at ss_hot and 5.13 GHz at ff_cold, with the common mode at
+      6.81 GHz or more. The corners are 0.25 GHz apart, so the best that a
+      single tuning can do is 0.125 GHz from 5.25 GHz at each, and that is
+      where it sits.
+
+   The smaller inductance costs gain. The core's gain into the IF amplifier
+   fell from 10.5 dB (3.1 nH) to 7.6 dB (2.15 nH) on the schematic at tt
+   (benches/rfcore.sp). Shorter source and drain strips on the switches,
+   which would remove part of the 27 fF and let the inductance grow again,
+   were not tried.

@@ -6,7 +6,7 @@ set switch_length 0.13
 set switch_fingers 4
 set mix_cap 15
 set tail_cap 2
-set bridge_cap 5.5
+set bridge_cap 7
 set bridge_room 10
 set damp_width 1
 set damp_length 7.6
