@@ -35,7 +35,7 @@ sim: netlists
 
 # stretch row, recorded in doc/iip3.rst
 iip3: netlists
-	signoff sim signoff/figlo.toml iip3 --corner tt | tee build/iip3.log
+	signoff sim signoff/figlo.toml iip3 --corner tt --schematic | tee build/iip3.log
 
 # netlist one leaf cell as a subcircuit
 build/%.spice: cells/%.sch
@@ -50,7 +50,8 @@ clean:
 # channel benches at the corner crossings, recorded in doc/crossings.rst
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 CROSSING_BENCHES := conv iso stab startup
-crossings: netlists
+CROSSING_NETLIST := --extracted
+crossings: netlists build/extracted/figlo_rfcore.spice
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1 --cells $(CROSSING_NETLIST) > build/crossings.$$0.$$1.log 2>&1'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -58,9 +59,12 @@ crossings: netlists
 	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || exit 1; \
 	done; done
 
-# picture of the drawn core from the GDS that signoff writes
-layout-plot: layout
+# extracted core for the block runs outside sign-off
+build/extracted/figlo_rfcore.spice: layout
 	signoff extract signoff/figlo_rfcore.toml figlo_rfcore
+
+# picture of the drawn core from the GDS that signoff writes
+layout-plot: build/extracted/figlo_rfcore.spice
 	$(PYTHON_EXE) scripts/layout/plot_layout.py build/extracted/figlo_rfcore.gds doc/plots/figlo_rfcore_layout.png 640
 
 # datasheet plots from the last sign-off run (needs gnuplot)

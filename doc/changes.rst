@@ -70,6 +70,7 @@ Passives
 --------
 
 Every resistor is the kit's rppd and every capacitor the kit's cap_cmim. The
-published parasitic-only tank capacitance is replaced by device and MIM
-capacitance that is sized, so that the resonance holds at 5.25 GHz over the
-kit's capacitor corners.
+published parasitic-only tank capacitance is replaced by device, wiring and
+MIM capacitance. The tank is 2.15 nH with 75 fF between the tails, tuned on
+the extracted core, where it resonates at 5.13 GHz (ff_cold) to 5.37 GHz
+(ss_cold) (sim/core/tank_ac.sp).

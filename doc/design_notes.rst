@@ -66,10 +66,11 @@ Input capacitance over its budget
 Common-mode resonance too low
    At 4 to 5 nH the device and wire capacitance left no room for the
    capacitor between the tails, and the common-mode resonance reached only
-   5.9 GHz at 4 nH (sim/core/tank_ac.sp, tt). The tank is now 3.5 nH with
-   46 fF between the tails, which puts the common-mode resonance at 6.56 GHz
-   at tt and 6.32 GHz at ss_cold. The lower inductance costs about 0.4 dB of
-   gain against 4.5 nH.
+   5.9 GHz at 4 nH (sim/core/tank_ac.sp, tt, schematic). The tank was then
+   set to 3.5 nH with 46 fF between the tails, which put the common-mode
+   resonance at 6.56 GHz at tt and 6.32 GHz at ss_cold on the schematic, for
+   about 0.4 dB of gain against 4.5 nH. The drawn core later moved it again
+   (Tank detuned by the drawn wiring, below).
 
 DC in the ripple estimate
    A DFT that summed both end points of the window reported 123 uV of 2 fLO
@@ -98,9 +99,9 @@ Buffers dead at the slow corners
    The first buffer was a chain of inverters, each AC-coupled and self-biased
    at its own trip point, with L = 0.2 um in the small-signal stages. At
    ss_cold and ss_hot the chain never switched (sim/lo/lo_path.sp), because
-   Vtn + |Vtp| is 0.94 V at L = 0.2 um against a 1.08 V supply, so an
-   inverter at its trip point draws only about 1.5 uA/um and its gain at
-   2.6 GHz fell to 0.6 to 0.9 per stage. Lengths from 0.13 to 1 um were no
+   the sum of the NMOS and PMOS threshold magnitudes is 0.94 V at
+   L = 0.2 um against a 1.08 V supply, so an inverter at its trip point
+   draws only about 1.5 uA/um and its gain at 2.6 GHz fell to 0.6 to 0.9 per stage. Lengths from 0.13 to 1 um were no
    better. The front end is now two split-gate class-A stages: both gates
    are AC-coupled to the input, the NMOS gate is self-biased from the stage
    output and the PMOS gate takes its bias from a diode, so each stage draws

@@ -5,9 +5,10 @@ The plan was reviewed against the specification before design work, by
 working concrete cases through it (headroom, range, stability and start-up at
 the worst corner, budgets, CPU time). Each finding below names the failing
 case, its severity, the fix, and the run that covers it with its result.
-Figures come from ``signoff run signoff/figlo.toml`` on the schematic
-netlists unless a run says otherwise. A second set of cases (R2-1 and R2-2)
-came from a later reading of the plan.
+Figures come from ``signoff run signoff/figlo.toml`` with the drawn core
+figlo_rfcore extracted and the LO path and IF amplifier as schematics, unless
+a run says otherwise. A second set of cases (R2-1 and R2-2) came from a later
+reading of the plan, and a third (L1 to L5) from a review of the layout plan.
 
 Findings
 --------
@@ -27,15 +28,15 @@ Findings
      - serious
      - Break before make, each gate low 46 to 49%; overlap term in the gain
        budget
-     - sim/core/core_overlap.sp (pulse LO at 47% and 53%, before the tank
-       damping resistor): gain 14.6 to 10.9 dB at tt and 14.1 to 11.2 dB at
-       ss_hot. The startup bench prints each gate's low time: 49.6 to 49.9%
-       at tt, 48.2 to 48.8% at ss_hot, 46.0 to 46.9% at ss_cold, 49.3 to
-       49.7% at ff_cold, complementary phases within 0.25%. **Open**: the
-       window is missed by up to 0.9% at tt and ff_cold and by 0.03% at
-       ss_cold. Two duty-cycle loops were tried and not kept
-       (doc/design_notes.rst). The gain row holds with 10 dB of margin
-       (16.1 dB at tt, the lowest corner).
+     - sim/core/core_overlap.sp (pulse LO at 47% and 53%, schematic, before
+       the tank damping resistor and the retune): gain 14.6 to 10.9 dB at tt
+       and 14.1 to 11.2 dB at ss_hot. The startup bench prints each gate's
+       low time: 49.1 to 49.4% at tt, 47.3 to 48.2% at ss_hot, 44.9 to 46.3%
+       at ss_cold, 48.8 to 49.4% at ff_cold, complementary phases within
+       0.25%. **Open**: the window is missed by up to 0.4% at tt and ff_cold
+       and by 1.1% at ss_cold. Two duty-cycle loops were tried and not kept
+       (doc/design_notes.rst). The gain row holds with 7.6 dB of margin
+       (13.6 dB at ss_hot, the lowest corner).
    * - DR2
      - A long-channel first inverter trips 40 to 100 mV off its minimum-length
        follower, moving the low time 2 to 7%
@@ -68,18 +69,20 @@ Findings
        ss_cold, 0.375 V at ss_hot, with PMOS-sourced loads (0.36 V before);
        buffer inputs 0.175 to 0.247 V. **Open** against the plan. The buffers
        still switch rail to rail at every corner (startup: 16.1 ns at tt,
-       41.9 ns at ss_cold).
+       42.7 ns at ss_cold).
    * - DR5
      - 50 mV of common-mode 2 fLO ripple through a -27 dB path gives 37 dB of
        isolation, under 40 dB
      - serious
      - Common-mode ripple under 15 mV, reverse path per tail under -33 dB,
        part of the tank capacitance between the tails
-     - iso: common-mode ripple 3.0 mV at tt, 7.6 mV at ss_hot, 10.0 mV at
-       ss_cold, 0.3 mV at ff_cold; reverse path, common mode, -34.9 dB at
-       5.2 GHz at tt (-34.7 to -35.5 dB over corners). Isolation at 5.2 GHz
-       at least 65.6 dB (ss_cold), and 65.9 dB over 10 mismatch seeds at tt.
-       Met.
+     - iso: common-mode ripple 1.9 mV at tt, 3.9 mV at ss_hot, 5.8 mV at
+       ss_cold, 0.7 mV at ff_cold. Reverse path, common mode, at 5.2 GHz:
+       -32.1 to -32.8 dB over the corners, **open** against -33 dB (it was
+       -34.7 to -35.5 dB on the schematic; the extracted core adds 7 fF
+       from each tail to the input node through M1's strips). Isolation at
+       5.2 GHz at least 67.7 dB (ss_cold), and 72.1 dB over 10 mismatch
+       seeds at tt. The ripple and isolation budgets are met.
    * - DR6
      - At ss_cold M1 needs about 110 um, rf_in carries 0.3 pF and S11 reaches
        -10 dB at ss_hot
@@ -87,43 +90,54 @@ Findings
      - Input node near 0.2 V at ss_cold, M1 about 35 um with its gate near
        0.9 V, bias nodes 0.15 V under vdd, rf_in under 220 fF
      - M1 is 40 um; sim/core/core_op.sp at ss_cold: input node 0.203 V, M1
-       gate 0.885 V (0.195 V under vdd). conv: rf_in capacitance 195 to
-       218 fF over the four corners, S11 -14.0 dB or better. Met.
+       gate 0.885 V (0.195 V under vdd). conv: rf_in capacitance 253 to
+       276 fF on the extracted core (183 fF on the schematic at tt), over
+       the 220 fF budget, which L2 replaces by S11 on the extracted core:
+       -12.1 dB or better at every corner. Met through L2.
    * - DR7
      - 60 channel transients of 3 CPU minutes make sign-off 47 minutes on
        8 cores and 138 on 2
      - fatal
      - conv runs its three transients itself, 40 ns transients, startup on
        the LO path alone, faults aimed at short benches
-     - ``signoff sim signoff/figlo.toml conv --corner ss_cold``: 84 s of CPU
-       for the three transients. A whole ``signoff run``: 3 min 3 s on
-       8 cores, 17.3 CPU minutes. The CI wall time is in the README. Met.
+     - ``signoff sim signoff/figlo.toml conv --corner ss_cold`` on the
+       extracted core: 4 min 16 s of CPU for the three transients (84 s on the
+       schematic). A whole ``signoff run signoff/figlo.toml``: 10 min 43 s on
+       8 cores, 63.7 CPU minutes. The CI wall time is in the README. Met on
+       8 cores; the 2 CPU-minute budget of one conv run is exceeded on the
+       extracted core.
    * - DR8
      - Self-mixing of the 5.2 GHz leak moves the mean offset for every seed;
        adding the rest in RSS fails one seed set in four
      - serious
      - Systematic offset under 5 mV at tt and random 3 sigma under 15 mV,
        added linearly
-     - iso at tt without mismatch: offset -1.1 mV, 5.2 GHz at rf_in
-       75.1 dB under 0 dBm. Over 10 seeds the offset lies within -14.2 and
-       +16.0 mV (mean plus and minus 3 sigma). Met.
+     - iso at tt without mismatch: offset 0.15 mV, 5.2 GHz at rf_in
+       77.6 dB under 0 dBm. Over 10 seeds the offset lies within -6.7 and
+       +8.4 mV (mean plus and minus 3 sigma) on the extracted core, and
+       within -12.3 and +14.6 mV on the schematic (``signoff sim
+       signoff/figlo.toml iso --schematic --samples 10``). Met.
    * - DR9
      - With the LO on the splitter averages 1.8 to 2.2 times its bias and
        wide switches push the LO chain to 9.6 mA: about 21 mW
      - serious
      - Budget the splitter at its 0 dBm average and the IF load current,
        switches no wider than 30 um
-     - conv at tt: input stage and core 2.53 mA, LO path 11.44 mA, IF
-       amplifier 1.44 mA; 18.48 mW with bench bias. Switches 20 um. Met.
+     - conv at tt: input stage and core 2.53 mA, LO path 11.64 mA, IF
+       amplifier 1.44 mA; 18.72 mW with bench bias. Switches 20 um. Met.
    * - R2-1
      - Rows marked extracted are judged on the schematic, so a layout that
        cut the gain from 8 to 5 dB would still pass
      - serious
-     - A configuration of kind analog for the drawn core, running the six
-       extracted rows on the whole channel with the extracted core at all
-       four corners; figlo.toml keeps the schematic and mismatch rows
-     - **Not built yet**: nothing is drawn. Listed in signoff/pending as
-       figlo_core_extracted, with this rule.
+     - Every row of figlo.toml judged with the extracted core at every
+       corner; a configuration of kind analog for the drawn core
+     - figlo_rfcore carries its layout key in signoff/figlo.toml, so every
+       bench at every corner includes Magic's extraction of it (each run's
+       cells.spice begins "figlo_rfcore, extracted by Magic"), with the
+       other cells noted as schematic in the report. signoff/figlo_rfcore.toml
+       (kind analog) passes DRC, LVS and extraction of figlo_rfin, figlo_quad
+       and figlo_rfcore, its own row (core gain 8.0 to 9.5 dB against 6 dB)
+       at four corners, and its layout fault. Closed.
    * - R2-2
      - Input stage and quad extracted as separate cells leave the tail wires
        and the LO-to-rf_in coupling in no netlist; a missing 30 fF detunes
@@ -132,5 +146,76 @@ Findings
      - One parent cell with figlo_rfin, figlo_quad, the tail wires and the LO
        feeds, extracted as a whole, with wire-load estimates kept on nets
        that leave it (the inductor connections too)
-     - **Not built yet**. Listed in signoff/pending as figlo_core_drawn, with
-       this rule.
+     - figlo_rfcore (cells/figlo_rfcore.sch, scripts/layout/figlo_rfcore.tcl)
+       is extracted as one cell. spice/figlo.spice keeps the estimates only
+       on nets that leave it: rf_in to the pad, the tails to the inductors,
+       the LO feeds and the mix nets. The extracted tails carry 67.8 and
+       67.9 fF. Closed; the retune is L3.
+   * - L1
+     - The LO port's return current through a ground shared with the input
+       stage puts about half of Z times 6.3 mA on rf_in; 1 nH gives 16 dB
+     - fatal in silicon
+     - vss_rf, vss_lo and vss_if as separate pins; vss_rf ties the substrate
+       under the drawn core
+     - figlo has the three ground pins, and tests/netlist.test checks that
+       each section returns to its own. sim/channel/iso_ground.sp with
+       0.5 nH and 0.1 ohm on every supply and ground pin, extracted core:
+       with the grounds split, isolation 56.5 and 52.9 dB (2.6 and 5.2 GHz)
+       and offset -1.1 mV at tt, 55.8 and 49.8 dB and -4.1 mV at ff_cold;
+       with the grounds joined through one bond, 23.9 and 31.4 dB and
+       23.1 mV at tt, 22.7 and 33.0 dB and 12.7 mV at ff_cold. Split grounds
+       keep the rows; a shared ground bond would fail both isolation rows.
+       The sign-off benches tie every pin to the bench's ground, as the rows
+       assume.
+   * - L2
+     - The kit's cap_cmim has no plate parasitics, so the DC block's bottom
+       plate and the wiring add about 70 fF at rf_in and S11 at ss_hot moves
+       to about -12 dB
+     - serious
+     - Plate estimates beside the wire loads; S11 at most -12 dB at every
+       corner on the extracted core
+     - CB's bottom plate (Metal5) is on the input node; on a scratch cell it
+       extracts as 33.5 fF to the substrate, against the 30 fF estimate.
+       Every bench now runs on the extracted core, which carries the plates,
+       so the channel netlist holds no plate estimate (it would count them
+       twice); the schematic of the core reads 183 fF at rf_in at tt against
+       262 fF extracted. conv, extracted: S11 -12.5 dB at tt, -12.1 dB at
+       ss_hot, -12.8 dB at ss_cold, -12.7 dB at ff_cold. Met.
+   * - L3
+     - 3.5 nH needs 263 fF per tail, the common-mode limit allows about
+       201 fF to ground, so the wiring in the cell leaves no room to trim
+     - serious
+     - A smaller inductance with more capacitance between the tails; wiring
+       in the cell budgeted apart from the lead
+     - The wiring came to 67.8 fF per tail. sim/core/tank_ac.sp on the
+       extracted core with 2.15 nH and 75 fF between the tails: differential
+       resonance 5.37 GHz at tt and ss_cold, 5.13 GHz at ff_cold; common
+       mode 6.81 GHz or more. **Open**: the two corners are 0.25 GHz apart,
+       so the 0.1 GHz window is missed by 0.025 GHz at each after three
+       recorded attempts (doc/design_notes.rst). Conversion gain on the
+       extracted core: 13.6 dB at tt against 12.8 dB on the schematic
+       (within 1 dB), 13.6 to 17.0 dB over the corners (at least 12 dB).
+   * - L4
+     - Charge from a phase coupled into gate_input or gate_tail reaches the
+       port almost whole; 1 fF is about 60 dB of isolation at ff_cold
+     - serious
+     - Under 1 fF from each phase into rf_in, input, gate_input, gate_tail
+       and gate_cg; a vss shield between the quad and M1, M3; isolation at
+       least 50 dB and gain at least 12 dB on the extracted core
+     - ``tclsh scripts/coupling.tcl`` on the extracted figlo_rfcore: Magic
+       writes no coupling capacitor from any phase to rf_in, input,
+       gate_input, gate_tail or gate_cg (under its extraction threshold).
+       To the tails each phase couples 0.47 to 0.87 fF, to the mix nets
+       0.57 to 0.90 fF. iso, extracted: 96.6 and 86.3 dB at ff_cold, at
+       least 67.7 dB at every corner. Met.
+   * - L5
+     - With the bundle in port order a mirror-symmetric layout puts a
+       differential 2 fLO signal on the tails, about 2 mV of offset per fF
+     - serious
+     - Bundle order lo0, lo90, lo270, lo180; pair sums to each tail and mix
+       net equal within 0.5 fF
+     - scripts/coupling.tcl: (lo0 + lo180) couples 1.564 and 1.623 fF to
+       tail_p and tail_n, 1.656 and 1.641 fF to mix_p and mix_n; (lo90 +
+       lo270) 0.940 and 0.942 fF, 1.173 and 1.176 fF; largest difference
+       0.059 fF. iso at tt: offset 0.15 mV, differential 2 fLO ripple
+       0.57 mV; over 10 seeds -6.7 to +8.4 mV. Met.

@@ -12,8 +12,11 @@ larger of the two products.
 =======================================  ==========  ======  =============
 Run                                      IIP3        Corner  Netlist
 =======================================  ==========  ======  =============
-signoff run signoff/figlo.toml, iip3     -7.75 dBm   tt      schematic
+make iip3 (signoff sim, --schematic)     -5.48 dBm   tt      schematic
+signoff run signoff/figlo.toml, iip3     -5.58 dBm   tt      extracted core
 =======================================  ==========  ======  =============
 
-Before the damping resistor across the tank was added, the same bench gave
+Before the tank was retuned for the drawn core (3.5 to 2.15 nH, which
+lowered the gain by about 3 dB), the same bench gave -7.75 dBm on the
+schematic. Before the damping resistor across the tank was added it gave
 -10.3 dBm, and -7.6 dBm before the LO splitter was changed.

@@ -45,7 +45,7 @@ foreach corner {tt ss_cold} {
     extract $table {lo0 lo90 lo180 lo270} 59.2e-9 60e-9 $data
     gnuplot "set terminal pngcairo noenhanced size 640,360 font 'sans,10'
 set output '[file join $output lo_gates_$corner.png]'
-set title 'LO gates at the quad, $corner (startup bench, schematic)'
+set title 'LO gates at the quad, $corner (startup bench, extracted core)'
 set xlabel 'time (ns)'
 set ylabel 'V'
 set yrange \[-0.1:1.4\]
@@ -61,7 +61,7 @@ set data [file join $work if_output_tt.dat]
 extract $table {if_diff port_v} 20e-9 40e-9 $data
 gnuplot "set terminal pngcairo noenhanced size 640,360 font 'sans,10'
 set output '[file join $output if_output_tt.png]'
-set title 'IF output at -22 dBm, 5.25 GHz RF, tt (conv bench, schematic)'
+set title 'IF output at -22 dBm, 5.25 GHz RF, tt (conv bench, extracted core)'
 set xlabel 'time after 20 ns of settling (ns)'
 set ylabel 'v(if_p) - v(if_n) (V)'
 set y2label 'RF port voltage (V)'

@@ -10,88 +10,124 @@ technology" (Analog Integrated Circuits and Signal Processing, 2006) to a
 1.2 V supply; doc/changes.rst says what moved and why.
 
 ```
- rf_in ──> figlo_rfin ──tail_p/tail_n──> figlo_quad ──mix_p/mix_n──> figlo_ifamp ──> if_p/if_n
-   50 ohm    class-AB       │  tank inductors   │ 16 PMOS switches       R-loaded pair    5k || 0.5p
-             micromixer     └── to vdd (Q 8) ───┘        ^
- lo_in ──> figlo_losplit ──lo_p/lo_n──> figlo_polyphase ──ph0..ph270──> 4 x figlo_lobuf ──lo0..lo270
-   50 ohm    class-AB + pair       RC one stage, rppd + cap_cmim       self-biased inverters
+          ┌─────────────── figlo_rfcore, drawn and extracted ───────────────┐
+ rf_in ──>│ figlo_rfin ──tail_p/tail_n──> figlo_quad ─────────mix_p/mix_n───┼──> figlo_ifamp ──> if_p/if_n
+  50 ohm  │ class-AB         │            16 PMOS switches                  │    R-loaded pair    5k || 0.5p
+          │ micromixer       │                   ^                          │
+          └──────────────────┼───────────────────┼──────────────────────────┘
+                 2 tank inductors to vdd_rf       lo0..lo270
+                 2.15 nH, Q 8                     │
+ lo_in ──> figlo_losplit ──lo_p/lo_n──> figlo_polyphase ──ph0..ph270──> 4 x figlo_lobuf
+  50 ohm   class-AB + pair        RC one stage, rppd + cap_cmim      self-biased inverters
 ```
 
 The input stage turns the RF port voltage into two anti-phase currents at the
 tails of the switching quad. Each tail is tied to its section supply by a
-tank inductor that resonates with the tail capacitance at 5.25 GHz. The quad
-commutates each tail current between the IF nodes at twice the LO frequency:
-each conducting path is a series pair of PMOS switches gated by two adjacent
-LO phases, so it conducts only while both phases are low. The LO buffers keep
-each gate low for 46 to 49% of the period, so the paths break before they
-make.
+tank inductor that resonates with the tail capacitance near 5.25 GHz. The
+quad commutates each tail current between the IF nodes at twice the LO
+frequency: each conducting path is a series pair of PMOS switches gated by two
+adjacent LO phases, so it conducts only while both phases are low. The LO
+buffers keep each gate low for just under half the period, so the paths break
+before they make.
+
+The input stage and the quad are drawn in Magic as one cell, figlo_rfcore,
+with the tail wires between them and the LO feeds, and every sign-off bench
+runs on its extraction. The quad is a common-centroid array
+(doc/quad_placement.rst).
+
+![figlo_rfcore layout](doc/plots/figlo_rfcore_layout.png)
 
 ## Results
 
-Every row of the specification, judged by `signoff run signoff/figlo.toml` on
-the schematic netlists (no layout is drawn yet) at tt, ss_hot, ss_cold and
-ff_cold, with 10 fixed mismatch seeds at tt where the row asks for them. The
-worst figure and its corner are given.
+Every row of the specification is judged by `signoff run signoff/figlo.toml`
+with figlo_rfcore extracted and the LO path and IF amplifier as schematics, at
+tt, ss_hot, ss_cold and ff_cold, with 10 fixed mismatch seeds at tt where the
+row asks for them. Beside each worst extracted figure is the worst figure of
+the same bench on the schematic (`signoff sim signoff/figlo.toml BENCH
+--schematic`). Because the extraction draws mismatch once per finger, the
+mismatch rows were also run on the schematic with `signoff sim
+signoff/figlo.toml iso --schematic --samples 10`.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Conversion gain at tt (function) | at least 6 dB | 16.10 dB | conv, tt |
-| Conversion gain | at least 6 dB | 16.10 dB | conv, tt |
-| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 51.9 dB | conv, ff_cold |
-| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 93.3 dB | iso, ff_cold |
-| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 65.6 dB | iso, ss_cold |
-| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 78.8 dB | iso, tt seed 2 |
-| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 65.9 dB | iso, tt seed 6 |
-| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | 16.0 mV | iso, tt |
-| S11 at 5.25 GHz | at most -10 dB | -14.0 dB | conv, ss_hot |
-| Gain change at -22 dBm | within 1 dB | -0.38 dB | conv, ss_hot |
-| Power with bench bias, typical | at most 20 mW | 18.48 mW | conv, tt |
-| IIP3, stretch, typical | at least -12 dBm | -7.75 dBm | iip3, tt |
-| Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold |
-| Start-up after a 10 ns supply ramp | at most 100 ns | 41.9 ns | startup, ss_cold |
-| Model gain against the transistors | within 0.5 dB | not built | model |
+| Row | Limit | Extracted core | Where | Schematic | Where |
+|---|---|---|---|---|---|
+| Conversion gain at tt (function) | at least 6 dB | 13.65 dB | conv, tt | 12.78 dB | conv, tt |
+| Conversion gain | at least 6 dB | 13.57 dB | conv, ss_hot | 12.74 dB | conv, ss_hot |
+| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 53.1 dB | conv, ff_cold | 50.7 dB | conv, ff_cold |
+| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 96.6 dB | iso, ff_cold | 98.1 dB | iso, ff_cold |
+| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 67.7 dB | iso, ss_cold | 70.3 dB | iso, ss_cold |
+| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 81.8 dB | iso, tt seed 5 | 83.5 dB | iso, tt seed 2 |
+| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 72.1 dB | iso, tt seed 2 | 69.6 dB | iso, tt seed 6 |
+| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -6.7 to +8.4 mV | iso, tt | -12.3 to +14.6 mV | iso, tt |
+| S11 at 5.25 GHz | at most -10 dB | -12.10 dB | conv, ss_hot | -15.06 dB | conv, ss_hot |
+| Gain change at -22 dBm | within 1 dB | -0.19 dB | conv, ss_hot | -0.18 dB | conv, ss_hot |
+| Power with bench bias, typical | at most 20 mW | 18.72 mW | conv, tt | 18.50 mW | conv, tt |
+| IIP3, stretch, typical | at least -12 dBm | -5.58 dBm | iip3, tt | -5.48 dBm | iip3, tt (`make iip3`) |
+| Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold | 80.1 deg | stab, ff_cold |
+| Start-up after a 10 ns supply ramp | at most 100 ns | 42.7 ns | startup, ss_cold | 41.9 ns | startup, ss_cold |
+| Model gain against the transistors | within 0.5 dB | not built | model | | |
 
-The specification asks for the rows marked extracted to hold on the drawn and
-extracted core; that layout and the real-number model are not built yet, and
-signoff/pending lists them with the faults still to be planted. The verdict is
-therefore SIGNOFF OPEN. The plan's LO budgets that are not met yet (gate low
-time, LO amplitude, second harmonic and quadrature) are listed there too, and
-doc/design_review.rst gives the runs behind them.
+signoff/figlo_rfcore.toml, of kind analog, runs DRC, LVS and extraction of
+figlo_rfin, figlo_quad and figlo_rfcore, and holds the drawn core alone to
+one row: the differential 50 MHz voltage at mix_p and mix_n over the RF port
+voltage is 8.0 dB (ss_hot) to 9.5 dB, against at least 6 dB
+(benches/rfcore.sp). Its layout fault, a quad switch gate wired to the
+neighbouring phase, fails LVS. That configuration ends SIGNOFF PASS.
 
-The conversion bench at the corner crossings is recorded in doc/crossings.rst.
-One conversion run at ss_cold (three 40 ns transients of the whole channel)
-takes 84 s of CPU; a whole `signoff run` takes 3 min 3 s on 8 cores
-(17.3 CPU minutes), and the whole of `bash .ci/run` in a fresh clone took 2 min 47 s of wall time on this 8-core machine.
+The real-number model, its bench and the two circuit faults are not built
+yet, so signoff/figlo.toml ends SIGNOFF OPEN with model_gain pending.
+signoff/pending also lists the plan's budgets that are missed: the LO gate
+low time, edges, amplitude, second harmonic and quadrature, the tank's
+resonance on the extracted core, the tails' reverse path and the gain at one
+corner crossing. doc/design_review.rst gives the runs behind them, and
+doc/crossings.rst the benches at the corner crossings.
+
+One conversion run at ss_cold on the extracted core (three 40 ns transients of
+the whole channel) takes 4 min 16 s of CPU, against 84 s with the core as a
+schematic. A whole `signoff run signoff/figlo.toml` takes 10 min 43 s on
+8 cores (63.7 CPU minutes) and `signoff run signoff/figlo_rfcore.toml` takes
+1 min 36 s (6.3 CPU minutes). The whole of `bash .ci/run` in a fresh clone
+took CIWALL of wall time on this 8-core machine.
 
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), ngspice 45,
-xschem 3.4, Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's
-sign-off command. `signoff` judges every figure against the specification;
-its last line is the verdict, and only `SIGNOFF PASS` is signed off
-(`SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending).
+xschem 3.4, Magic 8.3, KLayout's Python module (`$PYTHON_EXE`, default
+python3), Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's
+sign-off command. `signoff` judges every figure against the specification and
+runs DRC, LVS and extraction of the drawn core; its last line is the verdict,
+and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything
+that failed is listed in signoff/pending).
 
 ```
-make            # netlist the leaf cells into build/
+make            # netlist the cells into build/
+make layout     # draw figlo_rfin, figlo_quad and figlo_rfcore into build/layout/
 make test       # project tests, then signoff run on every configuration
 ```
 
 `make test` is what CI runs (`bash .ci/run` installs what is missing first).
-`make sim` runs the conversion bench at the typical corner and prints its
-figures, `make iip3` runs the stretch two-tone row into build/iip3.log
-(recorded in doc/iip3.rst), `make crossings` runs the conversion bench at the
-corner crossings (doc/crossings.rst), and `make plots` redraws the
-datasheet's plots from the last sign-off run (it needs gnuplot).
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make sim` | the conversion bench at tt, figures printed |
+| `make iip3` | the stretch two-tone row on the schematic into build/iip3.log (doc/iip3.rst) |
+| `make crossings` | conv, iso, stab and startup at the corner crossings with the extracted core (doc/crossings.rst) |
+| `make layout-plot` | doc/plots/figlo_rfcore_layout.png from the GDS that `signoff extract` writes |
+| `make plots` | the datasheet's waveform plots from the last sign-off run (needs gnuplot) |
 
 To run one bench at one corner while designing:
 
 ```
 signoff sim signoff/figlo.toml conv --corner ss_cold
+signoff sim signoff/figlo.toml conv --corner ss_cold --schematic
 ```
 
 Block testbenches live in sim/ and run at one corner with
-`tclsh scripts/blocksim.tcl sim/core/core_op.sp ss_cold`.
+`tclsh scripts/blocksim.tcl sim/core/core_op.sp ss_cold --cells`; add
+`--extracted` for the drawn core (after `signoff extract
+signoff/figlo_rfcore.toml figlo_rfcore`) and `NAME=VALUE` to set a deck
+parameter. `tclsh scripts/coupling.tcl` lists the extracted coupling from each
+LO phase to the input stage's sensitive nets, the tails and the mix nets.
 
 ## Ports
 
@@ -105,21 +141,27 @@ Block testbenches live in sim/ and run at one corner with
 | vdd_rf | supply | input stage, tank and quad, 1.08 to 1.32 V |
 | vdd_lo | supply | LO splitter and buffers |
 | vdd_if | supply | IF amplifier |
-| vss | ground | substrate and ground |
+| vss_rf | ground | input stage and quad; ties the substrate under the drawn core |
+| vss_lo | ground | LO splitter, polyphase and buffers |
+| vss_if | ground | IF amplifier |
 
-The three supply pins are separate so that each section's current can be
-measured and LO supply ripple kept off the RF section. Tie them together where
-one supply serves.
+The supply and ground pins are separate for each section, so that each
+section's current can be measured and the LO port's return current stays off
+the input stage's ground. Join the grounds off chip: with 0.5 nH on each pin
+the isolation holds 49.8 dB or more with the grounds split, and falls to
+22.7 dB with one bond shared (sim/channel/iso_ground.sp, doc/design_review.rst,
+L1).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells and the drawn core's parent as xschem schematics and symbols |
-| scripts/layout/ | one Magic script for each drawn cell, and the KLayout step that adds the resistor marker |
-| spice/ | hand-written SPICE above the leaf cells: tank inductor, core, channel |
+| scripts/layout/ | one Magic script for each drawn cell, the KLayout step that adds the resistor marker, and the layout picture |
+| scripts/ | block simulation at one corner, LO coupling report, datasheet plots |
+| spice/ | hand-written SPICE above the cells: tank inductor and channel |
 | benches/ | sign-off benches (plain ngspice decks) and their measurement scripts |
 | sim/ | block testbenches used while designing |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests (`tclsh tests/all.tcl`) |
-| doc/ | datasheet and its plots, design review, changes, design notes, operating points, crossings |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | the project's own tests (`tclsh tests/all.tcl`) and the planted layout fault |
+| doc/ | datasheet and its plots, design review, changes, design notes, operating points, crossings, quad placement |
