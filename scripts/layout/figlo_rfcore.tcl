@@ -14,19 +14,7 @@ box values 0um 0um 0um 0um
 cellname delete (UNNAMED)
 
 # Painting helpers
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 proc via {level x y} {
     if {$level == 5} {
@@ -38,20 +26,6 @@ proc via {level x y} {
         rect m[expr {$level + 1}] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
         rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # Read a child's extent and one pin's rectangle, in its own um
