@@ -11,7 +11,6 @@ set bridge_room 10
 set damp_width 1
 set damp_length 7.6
 
-set here [file dirname [file normalize [info script]]]
 set cell figlo_quad
 
 # Start from an empty cell, as load would read the copy left by the last run
@@ -61,22 +60,8 @@ set mix_cell [mim $mix_cap]
 set tail_cell [mim $tail_cap]
 set bridge_cell [mim $bridge_cap]
 
-# Add EXTBlock to the damping resistor through KLayout
-# Magic writes no 111/0, so the resistor comes back as a read-only GDS cell
-# that keeps it.
-set raw_resistor [magic::gencell_makecell sg13g2::rppd w $damp_width l $damp_length bar 0]
-load $raw_resistor
-gds write [file normalize ${cell}_rppd_raw.gds]
-set resistor_gds [file normalize ${cell}_rppd.gds]
-puts [exec $::env(PYTHON_EXE) [file join $here extblock.py] ${cell}_rppd_raw.gds $resistor_gds]
-load $cell
-box 0um 0um 0um 0um
-cellname delete $raw_resistor
-gds readonly true
-gds read $resistor_gds
-set resistor_cell ${cell}_rppd
-load $cell
-box 0um 0um 0um 0um
+# Damping resistor with its EXTBlock marker
+set resistor_cell [marked_rppd $cell $damp_width $damp_length]
 
 # Switch geometry from the generator
 set half_width [expr {$switch_width / 2.0}]

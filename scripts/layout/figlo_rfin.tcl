@@ -19,7 +19,6 @@ set mirror_width 8
 set mirror_fingers 2
 set mirror_length 0.3
 
-set here [file dirname [file normalize [info script]]]
 set cell figlo_rfin
 
 # Delete the last run's .mag first, because Magic would read it back into the new cell
@@ -122,23 +121,8 @@ set cb_cell [mim $cb_size]
 set coupling_cell [mim $coupling_size]
 set c1_cell [mim $c1_size]
 
-# Add EXTBlock to the resistor through KLayout
-# Magic leaves 111/0 out of its GDS, so the resistor is read back as a
-# read-only GDS cell that keeps the layer.
-set raw_resistor [magic::gencell_makecell sg13g2::rppd w $bias_resistor_width l $bias_resistor_length bar 0]
-load $raw_resistor
-set raw_gds [file normalize ${cell}_rppd_raw.gds]
-set resistor_gds [file normalize ${cell}_rppd.gds]
-gds write $raw_gds
-puts [exec $::env(PYTHON_EXE) [file join $here extblock.py] $raw_gds $resistor_gds]
-file delete $raw_gds
-load $cell
-cellname delete $raw_resistor
-gds readonly true
-gds read $resistor_gds
-set resistor_cell ${cell}_rppd
-load $cell
-box values 0um 0um 0um 0um
+# Bias resistors with their EXTBlock marker
+set resistor_cell [marked_rppd $cell $bias_resistor_width $bias_resistor_length]
 
 # Floorplan
 set band 2.0

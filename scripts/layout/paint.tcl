@@ -28,3 +28,25 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
     select clear
 }
+
+# Generate an rppd and read it back with its EXTBlock marker
+# Magic writes no 111/0, so extblock.py adds it through KLayout and the
+# resistor comes back as a read-only GDS cell that keeps the layer.
+set layout_dir [file dirname [file normalize [info script]]]
+
+proc marked_rppd {cell width length} {
+    set raw [magic::gencell_makecell sg13g2::rppd w $width l $length bar 0]
+    load $raw
+    set raw_gds [file normalize ${cell}_rppd_raw.gds]
+    set marked_gds [file normalize ${cell}_rppd.gds]
+    gds write $raw_gds
+    puts [exec $::env(PYTHON_EXE) [file join $::layout_dir extblock.py] $raw_gds $marked_gds]
+    file delete $raw_gds
+    load $cell
+    cellname delete $raw
+    gds readonly true
+    gds read $marked_gds
+    load $cell
+    box values 0um 0um 0um 0um
+    return ${cell}_rppd
+}
