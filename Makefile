@@ -60,7 +60,7 @@ crossings: netlists build/extracted/figlo_rfcore.spice
 	done; done
 
 # extracted core for the block runs outside sign-off
-build/extracted/figlo_rfcore.spice: layout
+build/extracted/figlo_rfcore.spice: $(addprefix build/layout/,$(addsuffix .mag,$(LAYOUTS)))
 	signoff extract signoff/figlo_rfcore.toml figlo_rfcore
 
 # picture of the drawn core from the GDS that signoff writes
