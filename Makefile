@@ -7,6 +7,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_ifamp figlo_rfcore
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+LAYOUTS := figlo_rfin figlo_quad figlo_rfcore
 
 .PHONY: all netlists check signoff sim test iip3 crossings plots clean layout layout-plot
 
@@ -76,7 +77,6 @@ plots:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
-LAYOUTS := figlo_rfin figlo_quad figlo_rfcore
 
 layout: $(addprefix build/layout/,$(addsuffix .mag,$(LAYOUTS)))
 
