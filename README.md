@@ -86,7 +86,7 @@ the whole channel) takes 4 min 16 s of CPU, against 84 s with the core as a
 schematic. A whole `signoff run signoff/figlo.toml` takes 10 min 43 s on
 8 cores (63.7 CPU minutes) and `signoff run signoff/figlo_rfcore.toml` takes
 1 min 36 s (6.3 CPU minutes). The whole of `bash .ci/run` in a fresh clone
-took 11 min 9 s of wall time on this 8-core machine (64.1 CPU minutes).
+took 11 min 38 s of wall time on this 8-core machine (67.3 CPU minutes).
 
 ## Running it
 
