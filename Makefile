@@ -9,7 +9,7 @@ CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_i
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 LAYOUTS := figlo_rfin figlo_quad figlo_rfcore
 
-.PHONY: all netlists check signoff sim test iip3 crossings plots clean layout layout-plot
+.PHONY: all netlists check signoff sim test iip3 crossings plots clean layout layout-plot model-params sweeps
 
 all: netlists
 
@@ -47,6 +47,22 @@ build/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# model parameters of each corner, copied from the last sign-off run
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-params:
+	@mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+	  file=build/signoff/figlo/spec/model/$$corner/figlo_params.svh; \
+	  [ -f $$file ] || { echo "no $$file: run make signoff first"; exit 1; }; \
+	  cp $$file model/params/figlo_$$corner.svh; \
+	  echo "model/params/figlo_$$corner.svh"; \
+	done
+
+# long records with the model, each checked at three transistor points
+sweeps: netlists build/extracted/figlo_rfcore.spice
+	tclsh scripts/model_sweep.tcl frequency tt | tee build/sweep_frequency.log
+	tclsh scripts/model_sweep.tcl power tt | tee build/sweep_power.log
 
 # channel benches at the corner crossings, recorded in doc/crossings.rst
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs

@@ -236,3 +236,41 @@ Tank detuned by the drawn wiring
    (benches/rfcore.sp). Shorter source and drain strips on the switches,
    which would remove part of the 27 fF and let the inductance grow again,
    were not tried.
+
+Real-number model
+-----------------
+
+Compression from the single-tone point
+   The first model took each block's cubic from its gain change at the
+   -22 dBm level alone. Its two-tone intercept came out at -3.4 dBm against
+   -5.58 dBm on the transistors (iip3 bench, extracted, tt), and at -12 dBm
+   it compressed 0.5 dB less than the channel. The class-AB input stage
+   loses almost no gain to a single tone at -22 dBm (-0.004 dB at the IF
+   amplifier's input, front run, tt) while it makes third-order products
+   under two tones, so its single-tone point says little about its
+   intercept. The block runs now include two-tone runs.
+
+Two-tone products on second-order ones
+   The first two-tone block run used tones at 5.30 and 5.35 GHz, which put
+   the lower third-order product on the IF difference (50 MHz) and the upper
+   one on the second harmonic of the lower IF tone (200 MHz). The two
+   products then disagreed in phase by 130 degrees. With tones at 5.275 and
+   5.30 GHz (products at 50 and 125 MHz, clear of second-order terms) they
+   still differed by a factor of 4.4 in size, so the run now uses the
+   specification's tones, 5.25 and 5.26 GHz, over a 100 ns window, and the
+   larger product sets the intercept.
+
+Fifth-order fit to both points
+   A fifth-order polynomial fitted to the -22 dBm gain change and the
+   two-tone intercept of each block reproduced both figures at their own
+   levels, but it extrapolated badly: at tt it put the channel's gain 0.30 dB
+   low at -16 dBm and 1.87 dB low at -12 dBm (channel transients with the
+   extracted core: 13.01 and 11.85 dB), and its intercept at -30 dBm tones
+   read -3.2 dBm. The products of the input stage at 5.25 and 5.26 GHz lie
+   166 and 40 degrees from the phase that a memoryless cubic would give, so
+   no static polynomial holds both figures. The model now keeps the cubic of
+   each block's intercept, cascaded. At tt it gives 13.48, 12.95 and
+   11.76 dB at -22, -16 and -12 dBm against 13.53, 13.01 and 11.85 dB on the
+   transistors, and an intercept of -4.95 dBm. Its gain change at -22 dBm
+   (-0.17 dB) is 0.05 dB more than the channel's, and the model bench prints
+   the blocks' own -22 dBm figures beside it.
