@@ -219,3 +219,128 @@ Findings
        lo270) 0.940 and 0.942 fF, 1.173 and 1.176 fF; largest difference
        0.059 fF. iso at tt: offset 0.15 mV, differential 2 fLO ripple
        0.57 mV; over 10 seeds -6.7 to +8.4 mV. Met.
+
+Planted circuit faults
+----------------------
+
+Two circuit faults in signoff/figlo.toml show that the channel's rows catch a
+slip in a schematic block. Each patch edits one xschem schematic, ``make
+netlists`` rebuilds its netlist in a copy of the project, and ``signoff run
+signoff/figlo.toml --only faults`` reruns the named row at every corner of
+that row, with figlo_rfcore extracted and the other cells as schematics. The
+clean figures come from the clean run of that command, and they equal those
+of the last whole sign-off run. Both faults are caught in that run. The
+model's figures will be added with the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 16 16 12
+
+   * - Fault
+     - Patch and slip
+     - Row it fails
+     - Clean
+     - Planted
+     - Model
+   * - lobuf_bias_on_output
+     - tests/faults/lobuf_bias_on_output.patch. The label on the upper end
+       of RP1 in figlo_lobuf names out in place of bias_p, so the first
+       stage's PMOS gate is biased from the buffer output through 42 kohm.
+     - buffer_stability, at least 45 deg
+     - stab: 80.8 deg (tt), 81.8 deg (ss_hot), 80.2 deg (ss_cold),
+       80.1 deg (ff_cold)
+     - stab: 29.7 deg (tt), 38.4 deg (ss_hot), 78.6 deg (ss_cold),
+       25.3 deg (ff_cold)
+     - not built yet
+   * - ifamp_degeneration_swapped
+     - tests/faults/ifamp_degeneration_swapped.patch. R3 and R4 in
+       figlo_ifamp are drawn 0.5 um wide and 4 um long in place of 4 um wide
+       and 0.5 um long, about 2.2 kohm each in place of 50 ohm.
+     - function_typical, at least 6 dB at tt
+     - conv, tt: 13.65 dB
+     - conv, tt: -8.63 dB
+     - not built yet
+
+The faults move these other printed figures. The startup figures of the first
+fault come from ``signoff sim signoff/figlo.toml startup --corner tt`` on a
+patched copy, and the buffer still toggles rail to rail there, so only the
+stab bench sees that slip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Fault
+     - Figure
+     - Clean
+     - Planted
+     - Run
+   * - lobuf_bias_on_output
+     - Loop gain, loops 1, 2 and 3
+     - 19.2, 19.2, 24.7 dB
+     - 7.0, 19.3, 24.9 dB
+     - stab, tt
+   * - lobuf_bias_on_output
+     - Unity crossing, loops 1, 2 and 3
+     - 261, 281, 258 MHz
+     - 28, 29, 29 MHz
+     - stab, tt
+   * - lobuf_bias_on_output
+     - Margin, loops 1, 2 and 3
+     - 80.8, 88.6, 84.0 deg
+     - 39.1, 31.3, 29.7 deg
+     - stab, tt
+   * - lobuf_bias_on_output
+     - Start-up time
+     - 16.11 ns
+     - 35.36 ns
+     - startup, tt
+   * - lobuf_bias_on_output
+     - Gate low time, four phases
+     - 49.05 to 49.40%
+     - 49.18 to 49.53%
+     - startup, tt
+   * - lobuf_bias_on_output
+     - Rise and fall time
+     - 29.1 and 27.9 ps
+     - 29.5 and 28.4 ps
+     - startup, tt
+   * - ifamp_degeneration_swapped
+     - Gain at -22 dBm and its change
+     - 13.53 dB, -0.12 dB
+     - -8.64 dB, -0.005 dB
+     - conv, tt
+   * - ifamp_degeneration_swapped
+     - Rejection of LO plus IF
+     - 59.99 dB
+     - 59.54 dB
+     - conv, tt
+   * - ifamp_degeneration_swapped
+     - Power with bench bias, IF amplifier current
+     - 18.72 mW, 1.436 mA
+     - 18.22 mW, 1.015 mA
+     - conv, tt
+   * - ifamp_degeneration_swapped
+     - S11
+     - -12.53 dB
+     - -12.54 dB
+     - conv, tt
+
+A feedback resistor RF1 to RF3 on a wrong node can't serve as a stab fault,
+because the stab bench opens those resistors and rebuilds them between each
+stage's output and its NMOS gate. With RF1 returned to stage2 or to bias_p,
+the worst margin at tt stays at 80.8 deg. The startup row can't catch a
+start-up slip either. Its transient ends at 60 ns, so it never prints more
+than the 100 ns limit, and a buffer that never toggles leaves no figure,
+which signoff counts as a run that can't be judged and not as a failing row.
+With RF1 on stage2, lo0 never toggles and startup gives no figure. With RF1
+on bias_p, the buffers start in 26.9 ns at tt (``signoff sim
+signoff/figlo.toml startup --corner tt`` on patched copies).
+
+With RP1 on stage2 or on stage4 in place of bias_p, a second loop through
+the later stages closes around stage 1 with positive feedback, and the stab
+measure first printed 299 and 189 deg for loop 1 at tt, so the row passed
+with RP1 on stage4. The measure now refuses a return ratio that is negative
+at the lowest frequency and leaves the row without a figure
+(tests/loop.test, margin-positive-feedback). Neither variant is kept as a
+fault, because a row without a figure is not counted as a catch.

@@ -79,6 +79,17 @@ test margin-single-pole {a one-pole loop has 90 degrees} -body {
     near [lindex [measure::phase_margin $frequency $ratio] 0] 90.0 0.1
 } -result 1
 
+test margin-positive-feedback {a loop whose return ratio starts negative fails rather than passing at 270 degrees} -body {
+    set frequency {}
+    set ratio {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set f [expr {1e3 * pow(10.0, $k / 50.0)}]
+        lappend frequency $f
+        lappend ratio [wave::divide {-1000.0 0.0} [list 1.0 [expr {$f / 1e4}]]]
+    }
+    measure::phase_margin $frequency $ratio
+} -returnCodes error -match glob -result {*positive feedback*}
+
 test margin-two-pole {a two-pole loop matches its exact margin within 0.5 degree} -body {
     set dir [makeDirectory two_pole]
     stab_table [file join $dir stab_1.txt] 300.0 1e6 2e8

@@ -151,6 +151,12 @@ proc measure::phase_margin {frequency ratio} {
         error "loop gain under 1 at the lowest frequency"
     }
 
+    # A negative return ratio at the lowest frequency is positive feedback,
+    # which a margin measured from -180 degrees would pass.
+    if {[lindex $ratio 0 0] < 0.0} {
+        error "positive feedback at the lowest frequency"
+    }
+
     # first crossing of unity, interpolated in log frequency
     for {set i 1} {$i < [llength $ratio]} {incr i} {
         set high [wave::magnitude [lindex $ratio [expr {$i - 1}]]]
