@@ -99,13 +99,16 @@ Findings
        8 cores and 138 on 2
      - fatal
      - conv runs its three transients itself, 40 ns transients, startup on
-       the LO path alone, faults aimed at short benches
+       the LO path alone, model parameters from block runs, faults aimed at
+       short benches
      - ``signoff sim signoff/figlo.toml conv --corner ss_cold`` on the
        extracted core: 4 min 16 s of CPU for the three transients (84 s on the
-       schematic). A whole ``signoff run signoff/figlo.toml``: 10 min 43 s on
-       8 cores, 63.7 CPU minutes. The CI wall time is in the README. Met on
-       8 cores; the 2 CPU-minute budget of one conv run is exceeded on the
-       extracted core.
+       schematic). The model bench runs its block decks side by side: 5 min
+       49 s of wall time and 16.4 CPU minutes at tt (``signoff sim
+       signoff/figlo.toml model --corner tt``). The CI wall time is in the
+       README. Met on 8 cores; the 2 CPU-minute budget of one conv run is
+       exceeded on the extracted core, and the whole sign-off with faults
+       takes more than the 130 CPU minutes of the plan (README).
    * - DR8
      - Self-mixing of the 5.2 GHz leak moves the mean offset for every seed;
        adding the rest in RSS fails one seed set in four
@@ -230,7 +233,8 @@ signoff/figlo.toml --only faults`` reruns the named row at every corner of
 that row, with figlo_rfcore extracted and the other cells as schematics. The
 clean figures come from the clean run of that command, and they equal those
 of the last whole sign-off run. Both faults are caught in that run. The
-model's figures will be added with the model bench.
+model's figures come from ``signoff sim signoff/figlo.toml model --corner
+tt`` on a patched copy, against the same bench on the clean project.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +255,8 @@ model's figures will be added with the model bench.
        80.1 deg (ff_cold)
      - stab: 29.7 deg (tt), 38.4 deg (ss_hot), 78.6 deg (ss_cold),
        25.3 deg (ff_cold)
-     - not built yet
+     - model, tt: gain 13.645 to 13.566 dB, rejection 59.99 to 60.81 dB,
+       IIP3 -4.96 to -5.20 dBm, gain error -0.004 dB in both
    * - ifamp_degeneration_swapped
      - tests/faults/ifamp_degeneration_swapped.patch. R3 and R4 in
        figlo_ifamp are drawn 0.5 um wide and 4 um long in place of 4 um wide
@@ -259,7 +264,8 @@ model's figures will be added with the model bench.
      - function_typical, at least 6 dB at tt
      - conv, tt: 13.65 dB
      - conv, tt: -8.63 dB
-     - not built yet
+     - model, tt: IF amplifier gain 5.76 to -16.55 dB, model gain 13.645 to
+       -8.635 dB, IIP3 -4.96 to +2.43 dBm, gain error -0.004 and -0.002 dB
 
 The faults move these other printed figures. The startup figures of the first
 fault come from ``signoff sim signoff/figlo.toml startup --corner tt`` on a

@@ -3,7 +3,8 @@
 #
 # usage: tclsh scripts/model_sweep.tcl frequency|power ?CORNER?
 # The model runs with model/params/figlo_CORNER.svh; three points of each
-# sweep run on the transistors (scripts/blocksim.tcl, extracted core).
+# sweep run on the transistors (sim/channel/point.sp through
+# scripts/blocksim.tcl, extracted core).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure measure.tcl]
@@ -55,7 +56,7 @@ proc transistor_gains {points} {
     foreach point $points {
         lassign $point name rf lo dbm
         puts $jobs [format "%s %s %s %s --cells --extracted frf=%.8g flo=%.8g arf=%.8g" \
-                        [file join $root scripts blocksim.tcl] [file join $root benches model channel.sp] \
+                        [file join $root scripts blocksim.tcl] [file join $root sim channel point.sp] \
                         $corner [file join $work $name] $rf $lo [source_peak $dbm]]
     }
     close $jobs
@@ -85,10 +86,11 @@ if {$kind eq "frequency"} {
         puts $out [format "%.3f %.4f" [expr {$rf / 1e9}] $gain]
         puts [format "model: rf %.3f GHz, lo %.4f GHz, gain %.3f dB" [expr {$rf / 1e9}] [expr {$lo / 1e9}] $gain]
     }
+    # the model's band-pass comes from front runs at 5.15, 5.25 and 5.35 GHz,
+    # so the transistors are checked between them
     set points {}
-    foreach i {0 10 20} {
-        set rf [expr {5.15e9 + $i * 10e6}]
-        lappend points [list point_$i $rf [expr {($rf - $if_hz) / 2.0}] -40]
+    foreach rf {5.20e9 5.25e9 5.30e9} {
+        lappend points [list point_[expr {round($rf / 1e7)}] $rf [expr {($rf - $if_hz) / 2.0}] -40]
     }
     set axis rf_ghz
 } else {

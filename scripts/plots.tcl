@@ -2,7 +2,7 @@
 #
 # usage: tclsh scripts/plots.tcl ?RUN?
 # RUN is a sign-off run folder (default build/signoff/figlo); the plots go to
-# doc/plots. Needs gnuplot.
+# doc/plots. The gain curves come from make sweeps. Needs gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure wave.tcl]
@@ -69,4 +69,27 @@ set y2tics
 set ytics nomirror
 set key outside right
 plot '$data' using 1:3 axes x1y2 with lines lc rgb '#b0b0b0' title 'rf_in', '' using 1:2 with lines lw 2 title 'IF'"
+# model sweeps against their transistor points (make sweeps)
+set sweeps [file join $root build sweeps]
+foreach {kind key xlabel title} {
+    frequency {top left} {RF frequency (GHz), LO at (RF - 50 MHz) / 2} {Gain against RF frequency, tt (model; points: channel, extracted core)}
+    power {bottom left} {available input power (dBm)} {Gain against input power at 5.25 GHz, tt (model; points: channel, extracted core)}
+} {
+    puts "plots: gain against $kind"
+    set curve [file join $sweeps $kind.tt sweep.txt]
+    set points [file join $sweeps $kind.tt points.txt]
+    foreach file [list $curve $points] {
+        if {![file readable $file]} {
+            error "no $file: run make sweeps first"
+        }
+    }
+    gnuplot "set terminal pngcairo noenhanced size 640,360 font 'sans,10'
+set output '[file join $output gain_$kind.png]'
+set title '$title'
+set xlabel '$xlabel'
+set ylabel 'conversion gain (dB)'
+set key $key
+plot '$curve' every ::1 using 1:2 with lines lw 2 title 'model', \
+     '$points' every ::1 using 1:2 with points pt 7 ps 1.2 title 'transistors'"
+}
 puts "plots: done"

@@ -109,7 +109,7 @@ proc cubic_tones {g a k3} {
 test ifamp-known {gain, pole, compression and offset of a known amplifier} -body {
     set ifamp [model::ifamp_figures {*}[ifamp_tables 3.6]]
     list [near [dict get $ifamp ifamp_gain_db] 12.0412 1e-3] \
-        [near [dict get $ifamp ifamp_pole_hz] 200e6 2e6] \
+        [near [dict get $ifamp ifamp_pole_hz] 200e6 1e6] \
         [near [dict get $ifamp ifamp_dc_gain] 4.0 1e-3] \
         [near [dict get $ifamp ifamp_change_db] -0.9151 1e-3] \
         [near [dict get $ifamp ifamp_large_v] 0.1 1e-9] \
@@ -118,37 +118,42 @@ test ifamp-known {gain, pole, compression and offset of a known amplifier} -body
         [near [dict get $ifamp ifamp_tone_v] 0.005 1e-9]
 } -result {1 1 1 1 1 1 1 1}
 
-test ifamp-no-pole {a response that never falls 3 dB fails} -body {
+test ifamp-no-pole {a response that does not fall by ten times the IF fails} -body {
     lassign [ifamp_tables 3.6] ac small large two_tone
     dict set ac gain_re [lmap x [dict get $ac gain_re] {expr {4.0}}]
     dict set ac gain_im [lmap x [dict get $ac gain_im] {expr {0.0}}]
     model::ifamp_figures $ac $small $large $two_tone
-} -returnCodes error -match glob -result {*does not fall*}
+} -returnCodes error -match glob -result {*no roll-off*}
 
-# band-pass of known centre and Q, sampled every 10 MHz
-proc bandpass {centre q} {
-    set table [dict create frequency {} response {}]
-    for {set f 3e9} {$f <= 8.0001e9} {set f [expr {$f + 10e6}]} {
+test response-outside {a frequency outside the sweep fails} -body {
+    model::at {1e6 1e7 1e8} {1.0 0.9 0.5} 2e8
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test response-between {a value between points is interpolated in log frequency} -body {
+    near [model::at {1e6 1e7 1e8} {1.0 0.9 0.5} [expr {sqrt(1e7 * 1e8)}]] 0.7 1e-12
+} -result 1
+
+# gains in dB of a band-pass of known centre and Q at the band edges and centre
+proc band_gains {centre q} {
+    lmap f {5.15e9 5.25e9 5.35e9} {
         set x [expr {$q * ($f / $centre - $centre / $f)}]
-        dict lappend table frequency $f
-        dict lappend table response [expr {2.0 / sqrt(1 + $x * $x)}]
+        list $f [expr {11.0 - 10.0 * log10(1 + $x * $x)}]
     }
-    return $table
 }
 
-test tank-known {centre and Q of a known band-pass} -body {
-    set tank [model::tank_figures [bandpass 5.31e9 2.5]]
-    list [near [dict get $tank tank_hz] 5.31e9 5e6] [near [dict get $tank tank_q] 2.5 0.02]
+test band-above {a band-pass centred above the band} -body {
+    set band [model::band_figures {*}[band_gains 5.37e9 3.0]]
+    list [near [dict get $band tank_hz] 5.37e9 1e6] [near [dict get $band tank_q] 3.0 1e-3]
 } -result {1 1}
 
-test tank-narrow {a narrower band-pass gives a higher Q} -body {
-    set tank [model::tank_figures [bandpass 5.2e9 6.0]]
-    list [near [dict get $tank tank_hz] 5.2e9 5e6] [near [dict get $tank tank_q] 6.0 0.1]
+test band-below {a narrower band-pass centred below the band} -body {
+    set band [model::band_figures {*}[band_gains 5.12e9 6.0]]
+    list [near [dict get $band tank_hz] 5.12e9 1e6] [near [dict get $band tank_q] 6.0 1e-3]
 } -result {1 1}
 
-test tank-edge {a peak at the end of the sweep fails} -body {
-    model::tank_figures [bandpass 9e9 2.0]
-} -returnCodes error -match glob -result {*edge of the sweep*}
+test band-dip {gains that dip at the centre fit no band-pass} -body {
+    model::band_figures {5.15e9 12.0} {5.25e9 11.5} {5.35e9 12.0}
+} -returnCodes error -match glob -result {no band-pass*}
 
 test intercept-compressing {a compressing cubic gives a positive intercept} -body {
     set table [cubic_tones 2.0 0.005 3.0]

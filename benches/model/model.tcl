@@ -115,19 +115,18 @@ proc model::front_figures {small fund large two_tone} {
         mix_tone_v [tone [wave::column $two_tone time] [wave::column $two_tone mix_diff] 50e6 60e6]
 }
 
-# frequency where a falling response first crosses a level, interpolated in log frequency
-proc model::crossing {frequency values level} {
-    for {set i 1} {$i < [llength $values]} {incr i} {
-        set a [lindex $values [expr {$i - 1}]]
-        set b [lindex $values $i]
-        if {$a >= $level && $b < $level} {
-            set fa [lindex $frequency [expr {$i - 1}]]
-            set fb [lindex $frequency $i]
-            set share [expr {($a - $level) / ($a - $b)}]
-            return [expr {exp(log($fa) + $share * (log($fb) - log($fa)))}]
+# value of a response at f, interpolated in log frequency
+proc model::at {frequency values f} {
+    for {set i 1} {$i < [llength $frequency]} {incr i} {
+        set fa [lindex $frequency [expr {$i - 1}]]
+        set fb [lindex $frequency $i]
+        if {$fa <= $f && $f <= $fb} {
+            set share [expr {log($f / $fa) / log($fb / $fa)}]
+            set a [lindex $values [expr {$i - 1}]]
+            return [expr {$a + $share * ([lindex $values $i] - $a)}]
         }
     }
-    error "response does not fall under [format %.4g $level]"
+    error "[format %.4g $f] Hz is outside the sweep"
 }
 
 # IF amplifier alone: gain, pole, compression and offset
@@ -141,7 +140,15 @@ proc model::ifamp_figures {ac small large two_tone} {
     if {$dc == 0} {
         error "IF amplifier has no gain at [lindex $frequency 0] Hz"
     }
-    set pole [crossing $frequency $magnitude [expr {abs($dc) / sqrt(2.0)}]]
+
+    # one pole that gives the gain at ten times the IF; above about 1 GHz
+    # the pair's feedthrough flattens the response, so no -3 dB point is sought
+    set high [expr {10.0 * $if}]
+    set ratio [expr {abs($dc) / [at $frequency $magnitude $high]}]
+    if {$ratio <= 1.0} {
+        error "IF amplifier has no roll-off at [format %.4g $high] Hz"
+    }
+    set pole [expr {$high / sqrt($ratio * $ratio - 1.0)}]
     set gain [measure::gain [rename_input $small] $if if_diff]
     set gain_large [measure::gain [rename_input $large] $if if_diff]
     dict create \
@@ -162,32 +169,63 @@ proc model::rename_input {table} {
     return $table
 }
 
-# band-pass from the port to the tails: peak and half-power width
-proc model::tank_figures {table} {
-    set frequency [wave::column $table frequency]
-    set response [wave::column $table response]
-    set peak 0
-    for {set i 1} {$i < [llength $response]} {incr i} {
-        if {[lindex $response $i] > [lindex $response $peak]} {
-            set peak $i
+# Q^2 of a band-pass centred at f0 that passes the lower gain ratio
+proc model::band_q2 {centre low ratio f0} {
+    set xc [expr {$centre / $f0 - $f0 / $centre}]
+    set xl [expr {$low / $f0 - $f0 / $low}]
+    set denominator [expr {$xl * $xl * $ratio * $ratio - $xc * $xc}]
+    if {$denominator == 0} {
+        return -1.0
+    }
+    expr {(1.0 - $ratio * $ratio) / $denominator}
+}
+
+# how far the upper gain ratio misses that band-pass
+proc model::band_miss {centre low high low_ratio high_ratio f0} {
+    set q2 [band_q2 $centre $low $low_ratio $f0]
+    set xc [expr {$centre / $f0 - $f0 / $centre}]
+    set xh [expr {$high / $f0 - $f0 / $high}]
+    expr {(1.0 + $q2 * $xh * $xh) * $high_ratio * $high_ratio - (1.0 + $q2 * $xc * $xc)}
+}
+
+# band-pass through the front's gains at the band edges and the centre
+# |H|^2 = 1 / (1 + Q^2 (f/f0 - f0/f)^2); the centre is searched from 3 to
+# 9 GHz for the first change of sign with a positive Q^2, then bisected.
+proc model::band_figures {low centre high} {
+    lassign $low low_hz low_db
+    lassign $centre centre_hz centre_db
+    lassign $high high_hz high_db
+    set low_ratio [expr {pow(10.0, ($low_db - $centre_db) / 20.0)}]
+    set high_ratio [expr {pow(10.0, ($high_db - $centre_db) / 20.0)}]
+    set previous ""
+    for {set i 0} {$i <= 600} {incr i} {
+        set f0 [expr {3e9 + $i * 1e7}]
+        set miss [band_miss $centre_hz $low_hz $high_hz $low_ratio $high_ratio $f0]
+        if {[band_q2 $centre_hz $low_hz $low_ratio $f0] <= 0} {
+            set previous ""
+            continue
         }
+        if {$previous ne "" && $previous * $miss <= 0} {
+            set below [expr {$f0 - 1e7}]
+            set above $f0
+            for {set j 0} {$j < 60} {incr j} {
+                set middle [expr {0.5 * ($below + $above)}]
+                if {[band_miss $centre_hz $low_hz $high_hz $low_ratio $high_ratio $middle] * $previous > 0} {
+                    set below $middle
+                } else {
+                    set above $middle
+                }
+            }
+            set f0 [expr {0.5 * ($below + $above)}]
+            set q2 [band_q2 $centre_hz $low_hz $low_ratio $f0]
+            if {$q2 <= 0} {
+                break
+            }
+            return [dict create tank_hz $f0 tank_q [expr {sqrt($q2)}]]
+        }
+        set previous $miss
     }
-    if {$peak == 0 || $peak == [llength $response] - 1} {
-        error "band-pass peak at the edge of the sweep"
-    }
-
-    # centre from a parabola through the three highest points
-    lassign [lrange $response [expr {$peak - 1}] [expr {$peak + 1}]] a b c
-    set step [expr {[lindex $frequency $peak] - [lindex $frequency [expr {$peak - 1}]]}]
-    set shift [expr {0.5 * ($a - $c) / ($a - 2.0 * $b + $c)}]
-    set centre [expr {[lindex $frequency $peak] + $shift * $step}]
-    set top [expr {$b - 0.25 * ($a - $c) * $shift}]
-
-    # half-power points on each side
-    set level [expr {$top / sqrt(2.0)}]
-    set high [crossing [lrange $frequency $peak end] [lrange $response $peak end] $level]
-    set low [crossing [lreverse [lrange $frequency 0 $peak]] [lreverse [lrange $response 0 $peak]] $level]
-    dict create tank_hz $centre tank_q [expr {$centre / ($high - $low)}]
+    error "no band-pass passes the gains [format {%.3f %.3f %.3f} $low_db $centre_db $high_db] dB"
 }
 
 # parameters of the model from the block figures
@@ -358,15 +396,18 @@ proc model::run {} {
     set dir $::env(SIGNOFF_DIR)
 
     # input stage and core through the LO path into the IF amplifier's input,
-    # its band-pass, and the conversion on the transistors, side by side
+    # at the band edges too, and the conversion on the transistors, side by side
     lassign [simulate [list [prepare $dir front] [prepare $dir front_tones] \
-                           [prepare $dir tank] [prepare $dir channel]]] front_run tones_run tank_run channel_run
+                           [prepare $dir front_band] [prepare $dir channel]]] front_run tones_run band_run channel_run
     set front [front_figures \
                    [wave::read [file join $front_run front_small.txt]] \
                    [wave::read [file join $front_run front_fund.txt]] \
                    [wave::read [file join $front_run front_large.txt]] \
                    [wave::read [file join $tones_run front_two_tone.txt]]]
-    set tank [tank_figures [wave::read [file join $tank_run tank.txt] frequency]]
+    set tank [band_figures \
+                  [list 5.15e9 [measure::gain [wave::read [file join $band_run front_low.txt]] 5.15e9 mix_diff]] \
+                  [list $::model::rf [dict get $front front_gain_db]] \
+                  [list 5.35e9 [measure::gain [wave::read [file join $band_run front_high.txt]] 5.35e9 mix_diff]]]
     set channel [measure::gain [wave::read [file join $channel_run channel.txt]] $::model::rf]
 
     # IF amplifier alone, at the levels and common mode that the core gives it

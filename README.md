@@ -64,7 +64,7 @@ signoff/figlo.toml iso --schematic --samples 10`.
 | IIP3, stretch, typical | at least -12 dBm | -5.58 dBm | iip3, tt | -5.48 dBm | iip3, tt (`make iip3`) |
 | Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold | 80.1 deg | stab, ff_cold |
 | Start-up after a 10 ns supply ramp | at most 100 ns | 42.7 ns | startup, ss_cold | 41.9 ns | startup, ss_cold |
-| Model gain against the transistors | within 0.5 dB | not built | model | | |
+| Model gain against the transistors | within 0.5 dB | -0.008 dB | model, ss_cold | | |
 
 signoff/figlo_rfcore.toml, of kind analog, runs DRC, LVS and extraction of
 figlo_rfin, figlo_quad and figlo_rfcore, and holds the drawn core alone to
@@ -73,13 +73,49 @@ voltage is 8.0 dB (ss_hot) to 9.5 dB, against at least 6 dB
 (benches/rfcore.sp). Its layout fault, a quad switch gate wired to the
 neighbouring phase, fails LVS. That configuration ends SIGNOFF PASS.
 
-The real-number model, its bench and the two circuit faults are not built
-yet, so signoff/figlo.toml ends SIGNOFF OPEN with model_gain pending.
-signoff/pending also lists the plan's budgets that are missed: the LO gate
-low time, edges, amplitude, second harmonic and quadrature, the tank's
-resonance on the extracted core, the tails' reverse path and the gain at one
-corner crossing. doc/design_review.rst gives the runs behind them, and
-doc/crossings.rst the benches at the corner crossings.
+Two circuit faults are planted in copies by signoff/figlo.toml and both are
+caught: a PMOS gate resistor in figlo_lobuf returned to the buffer's output
+fails the loop margin (25.3 deg at ff_cold), and the IF amplifier's
+degeneration drawn with width and length swapped takes the gain at tt to
+-8.63 dB, which the model bench carries into the model's gain (-8.635 dB,
+doc/design_review.rst, planted circuit faults). signoff/figlo.toml ends
+SIGNOFF PASS. signoff/pending lists only the plan's budgets that are missed:
+the LO gate low time, edges, amplitude, second harmonic and quadrature, the
+tank's resonance on the extracted core, the tails' reverse path and the gain
+at one corner crossing. No row of the specification is among them.
+doc/design_review.rst gives the runs behind them, and doc/crossings.rst the
+benches at the corner crossings.
+
+## The model
+
+model/figlo.sv is a real-number SystemVerilog model of the channel for chip
+simulation: a band-pass at the RF port, the cascade's third-order
+compression, conversion at twice the LO and the weaker response at the LO
+fundamental, the IF amplifier's pole, the IF offset, and the LO leakage at the
+RF port. Its parameters come from block runs that the model bench
+(benches/model/model.tcl) makes at each corner with the extracted core: the
+input stage and core into the IF amplifier's input at 5.25 GHz, 2.65 GHz,
+-22 dBm, two tones and the band edges, and the IF amplifier alone. The bench
+writes the parameters, runs the model's testbench in Icarus on the conv
+stimulus, runs the same channel transient on the transistors and prints
+gain_error_db with every parameter and the model's own figures. The
+datasheet (doc/datasheet.rst) says how to use it, and model/params/ holds
+the parameter set of each corner from the last sign-off run.
+
+Model against the transistors at each corner, from the model bench in the
+last `signoff run signoff/figlo.toml` (extracted core); the rejection and
+gain change beside the model's are the conv bench's, and the offset the iso
+bench's, in the same run:
+
+| Corner | Model gain | Transistors (channel transient) | gain_error_db | Rejection, model / conv | Gain change at -22 dBm, model / conv | Isolation 2.6 / 5.2 GHz, model | IF offset, model / iso | IIP3, model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13.645 dB | 13.649 dB | -0.004 dB | 60.0 / 60.0 dB | -0.17 / -0.12 dB | 102.2 / 77.6 dB | 0.14 / 0.15 mV | -4.96 dBm |
+| ss_hot | 13.568 dB | 13.574 dB | -0.006 dB | 68.7 / 68.0 dB | -0.25 / -0.19 dB | 110.0 / 70.8 dB | 0.13 / 0.11 mV | -6.62 dBm |
+| ss_cold | 16.985 dB | 16.993 dB | -0.008 dB | 64.5 / 64.6 dB | -0.25 / -0.17 dB | 109.9 / 67.7 dB | 0.52 / 0.48 mV | -6.74 dBm |
+| ff_cold | 13.982 dB | 13.984 dB | -0.002 dB | 53.2 / 53.1 dB | -0.09 / -0.10 dB | 96.5 / 86.3 dB | 1.02 / 1.01 mV | -2.12 dBm |
+
+The model's gain against RF frequency and input power is recorded in
+doc/model_sweeps.rst, each curve against three channel transients.
 
 One conversion run at ss_cold on the extracted core (three 40 ns transients of
 the whole channel) takes 4 min 16 s of CPU, against 84 s with the core as a
@@ -91,9 +127,9 @@ took 11 min 38 s of wall time on this 8-core machine (67.3 CPU minutes).
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), ngspice 45,
-xschem 3.4, Magic 8.3, KLayout's Python module (`$PYTHON_EXE`, default
-python3), Tcl 8.6 with tcltest, GNU make, and `signoff`, the project's
-sign-off command. `signoff` judges every figure against the specification and
+xschem 3.4, Magic 8.3, Icarus Verilog 13 (`iverilog -g2012`), KLayout's
+Python module (`$PYTHON_EXE`, default python3), Tcl 8.6 with tcltest, GNU
+make, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification and
 runs DRC, LVS and extraction of the drawn core; its last line is the verdict,
 and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending).
@@ -113,7 +149,9 @@ Other targets:
 | `make iip3` | the stretch two-tone row on the schematic into build/iip3.log (doc/iip3.rst) |
 | `make crossings` | conv, iso, stab and startup at the corner crossings with the extracted core (doc/crossings.rst) |
 | `make layout-plot` | doc/plots/figlo_rfcore_layout.png from the GDS that `signoff extract` writes |
-| `make plots` | the datasheet's waveform plots from the last sign-off run (needs gnuplot) |
+| `make plots` | the datasheet's plots from the last sign-off run and `make sweeps` (needs gnuplot) |
+| `make model-params` | copies each corner's model parameters from the last sign-off run into model/params/ |
+| `make sweeps` | the model's gain against RF frequency and input power, each with three channel transients (doc/model_sweeps.rst) |
 
 To run one bench at one corner while designing:
 
@@ -160,8 +198,9 @@ L1).
 | scripts/layout/ | one Magic script for each drawn cell, the KLayout step that adds the resistor marker, and the layout picture |
 | scripts/ | block simulation at one corner, LO coupling report, datasheet plots |
 | spice/ | hand-written SPICE above the cells: tank inductor and channel |
-| benches/ | sign-off benches (plain ngspice decks) and their measurement scripts |
+| benches/ | sign-off benches (plain ngspice decks), their measurement scripts, and the model bench's block decks |
+| model/ | the real-number SystemVerilog model, its self-checking testbench and the parameters of each corner |
 | sim/ | block testbenches used while designing |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | the project's own tests (`tclsh tests/all.tcl`) and the planted layout fault |
-| doc/ | datasheet and its plots, design review, changes, design notes, operating points, crossings, quad placement |
+| tests/ | the project's own tests (`tclsh tests/all.tcl`), their cases, and the planted faults |
+| doc/ | datasheet and its plots, design review, changes, design notes, operating points, crossings, quad placement, model sweeps |
