@@ -119,10 +119,11 @@ doc/model_sweeps.rst, each curve against three channel transients.
 
 One conversion run at ss_cold on the extracted core (three 40 ns transients of
 the whole channel) takes 4 min 16 s of CPU, against 84 s with the core as a
-schematic. A whole `signoff run signoff/figlo.toml` takes 10 min 43 s on
-8 cores (63.7 CPU minutes) and `signoff run signoff/figlo_rfcore.toml` takes
-1 min 36 s (6.3 CPU minutes). The whole of `bash .ci/run` in a fresh clone
-took 11 min 38 s of wall time on this 8-core machine (67.3 CPU minutes).
+schematic. The model bench runs its block decks side by side and takes
+5 min 49 s of wall time and 16.4 CPU minutes at tt. In the last `bash .ci/run`
+in a fresh clone, the rows of signoff/figlo.toml took 17 min 41 s and its two
+faults 4 min 5 s, and the whole of CI took 23 min 54 s of wall time on this
+8-core machine (142.1 CPU minutes), with 106 project tests passed.
 
 ## Running it
 
