@@ -57,7 +57,7 @@ Model gain less the transistors' gain         -0.004 dB     -0.008 dB (ss_cold) 
 ============================================  ============  ======================  ==================  ============
 
 The IIP3 on the extracted core at tt is -5.58 dBm (iip3 bench in the same
-run). The input-referred 1 dB compression point is about -14.5 dBm at tt
+run). The input-referred 1 dB compression point is about -14.4 dBm at tt
 (channel transients on the extracted core, doc/model_sweeps.rst). Supply
 currents at tt with the LO on (conv): input stage and core 2.53 mA, LO path
 11.64 mA, IF amplifier 1.44 mA, plus the 250 uA of bias.
