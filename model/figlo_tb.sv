@@ -116,6 +116,12 @@ module figlo_tb;
         end
     endtask
 
+    // Add one sample to a DFT bin, as a macro because a task call here
+    // doubles the run time in vvp
+    `define ACCUMULATE(bin, value) \
+        re[bin] += (value) * $cos(hz[bin] * angle); \
+        im[bin] -= (value) * $sin(hz[bin] * angle);
+
     // Require whole periods and whole steps in a DFT window
     task automatic need_whole(input string name, input real frequency, input real window_ps);
         real periods;
@@ -233,16 +239,11 @@ module figlo_tb;
                     watch("LO alone if_diff", quiet_if);
                     watch("LO alone rf_leak", quiet_leak);
                 end
-                re[GAIN_IF] += gain_if * $cos(hz[GAIN_IF] * angle);
-                im[GAIN_IF] -= gain_if * $sin(hz[GAIN_IF] * angle);
-                re[FUND_IF] += fund_if * $cos(hz[FUND_IF] * angle);
-                im[FUND_IF] -= fund_if * $sin(hz[FUND_IF] * angle);
-                re[LARGE_IF] += large_if * $cos(hz[LARGE_IF] * angle);
-                im[LARGE_IF] -= large_if * $sin(hz[LARGE_IF] * angle);
-                re[LEAK_LO] += quiet_leak * $cos(hz[LEAK_LO] * angle);
-                im[LEAK_LO] -= quiet_leak * $sin(hz[LEAK_LO] * angle);
-                re[LEAK_2LO] += quiet_leak * $cos(hz[LEAK_2LO] * angle);
-                im[LEAK_2LO] -= quiet_leak * $sin(hz[LEAK_2LO] * angle);
+                `ACCUMULATE(GAIN_IF, gain_if)
+                `ACCUMULATE(FUND_IF, fund_if)
+                `ACCUMULATE(LARGE_IF, large_if)
+                `ACCUMULATE(LEAK_LO, quiet_leak)
+                `ACCUMULATE(LEAK_2LO, quiet_leak)
                 offset_sum += quiet_if;
             end
 
@@ -261,14 +262,10 @@ module figlo_tb;
                     watch("two-tone if_diff", tones_if);
                     watch("two-tone rf_leak", tones_leak);
                 end
-                re[TONE_LOW] += tones_if * $cos(hz[TONE_LOW] * angle);
-                im[TONE_LOW] -= tones_if * $sin(hz[TONE_LOW] * angle);
-                re[TONE_HIGH] += tones_if * $cos(hz[TONE_HIGH] * angle);
-                im[TONE_HIGH] -= tones_if * $sin(hz[TONE_HIGH] * angle);
-                re[PRODUCT_LOW] += tones_if * $cos(hz[PRODUCT_LOW] * angle);
-                im[PRODUCT_LOW] -= tones_if * $sin(hz[PRODUCT_LOW] * angle);
-                re[PRODUCT_HIGH] += tones_if * $cos(hz[PRODUCT_HIGH] * angle);
-                im[PRODUCT_HIGH] -= tones_if * $sin(hz[PRODUCT_HIGH] * angle);
+                `ACCUMULATE(TONE_LOW, tones_if)
+                `ACCUMULATE(TONE_HIGH, tones_if)
+                `ACCUMULATE(PRODUCT_LOW, tones_if)
+                `ACCUMULATE(PRODUCT_HIGH, tones_if)
             end
         end
 
@@ -381,8 +378,7 @@ module figlo_tb;
                     watch("if_diff", gain_if);
                     watch("rf_leak", gain_leak);
                 end
-                re[GAIN_IF] += gain_if * $cos(hz[GAIN_IF] * angle);
-                im[GAIN_IF] -= gain_if * $sin(hz[GAIN_IF] * angle);
+                `ACCUMULATE(GAIN_IF, gain_if)
             end
         end
 
@@ -427,5 +423,7 @@ module figlo_tb;
             $fatal(1, "figlo_tb: %0d failures", failures);
         end
     end
+
+    `undef ACCUMULATE
 
 endmodule
