@@ -73,6 +73,8 @@ proc transistor_gains {points} {
     return $gains
 }
 
+# model gain of each sweep point, by its axis value, for the checks below
+set curve {}
 set out [open [file join $work sweep.txt] w]
 if {$kind eq "frequency"} {
 
@@ -82,7 +84,7 @@ if {$kind eq "frequency"} {
         set rf [expr {5.15e9 + $i * 10e6}]
         set lo [expr {($rf - $if_hz) / 2.0}]
         set gain [model_gain $rf $lo -40]
-        set model($i) $gain
+        dict set curve [format %.3f [expr {$rf / 1e9}]] $gain
         puts $out [format "%.3f %.4f" [expr {$rf / 1e9}] $gain]
         puts [format "model: rf %.3f GHz, lo %.4f GHz, gain %.3f dB" [expr {$rf / 1e9}] [expr {$lo / 1e9}] $gain]
     }
@@ -101,6 +103,7 @@ if {$kind eq "frequency"} {
     set compression ""
     for {set dbm -40} {$dbm <= 0} {incr dbm} {
         set gain [model_gain 5.25e9 2.6e9 $dbm]
+        dict set curve [format %.3f $dbm] $gain
         if {$reference eq ""} {
             set reference $gain
         }
@@ -133,7 +136,7 @@ puts $out "$axis transistor_gain_db model_gain_db difference_db"
 foreach point $points gain $gains {
     lassign $point name rf lo dbm
     set x [expr {$kind eq "frequency" ? $rf / 1e9 : $dbm}]
-    set expected [model_gain $rf $lo $dbm]
+    set expected [dict get $curve [format %.3f $x]]
     puts $out [format "%.3f %.4f %.4f %.4f" $x $gain $expected [expr {$expected - $gain}]]
     puts [format "check: %s %.3f, transistors %.3f dB, model %.3f dB, model less transistors %.3f dB" \
               $axis $x $gain $expected [expr {$expected - $gain}]]
