@@ -274,3 +274,19 @@ Fifth-order fit to both points
    transistors, and an intercept of -4.95 dBm. Its gain change at -22 dBm
    (-0.17 dB) is 0.05 dB more than the channel's, and the model bench prints
    the blocks' own -22 dBm figures beside it.
+
+IF pole lost under a fault
+   The model bench first took the IF amplifier's pole as the frequency where
+   its gain fell 3 dB. With the degeneration fault planted, the gain fell
+   only from 0.149 to 0.118 and then rose again above 3 GHz through the
+   pair's feedthrough, so no pole was found and the bench stopped (model
+   bench on a patched copy, tt). The pole is now the one-pole corner that
+   gives the gain at ten times the IF: 790 MHz on the clean design, where the
+   3 dB point is 792 MHz, and 1.11 GHz with the fault.
+
+Band-pass from a held LO
+   The model's band-pass was first fitted to an AC run of the input stage
+   and tank with the LO held, one switch path on: 5.62 GHz with a Q of 1.5
+   at tt. Against channel transients it was 0.20 dB high at 5.15 GHz and
+   0.17 dB low at 5.35 GHz. It is now fitted to the front's gains at 5.15,
+   5.25 and 5.35 GHz with the LO tracking (doc/model_sweeps.rst).
