@@ -125,6 +125,55 @@ test ground-split {each section returns to its own ground pin} -body {
     list [lrange $ports end-2 end] $wrong
 } -result {{vss_rf vss_lo vss_if} {}}
 
+# the two ends of every bias resistor in the buffer, as drawn
+set lobuf_resistors {
+    XRB {bias_p vss}
+    XRF1 {stage1 gate_n1}
+    XRP1 {bias_p gate_p1}
+    XRF2 {stage2 gate_n2}
+    XRP2 {bias_p gate_p2}
+    XRF3 {stage3 gate3}
+}
+
+# resistors whose terminals differ from the expected ones, and missing ones
+proc resistor_faults {path expected} {
+    lassign [subckt $path figlo_lobuf] ports elements
+    set found {}
+    foreach words $elements {
+        if {"rppd" in $words} {
+            dict set found [string toupper [lindex $words 0]] [lrange $words 1 2]
+        }
+    }
+    set wrong {}
+    dict for {name nets} $expected {
+        if {![dict exists $found $name]} {
+            lappend wrong "$name missing"
+        } elseif {[dict get $found $name] ne $nets} {
+            lappend wrong "$name on [dict get $found $name]"
+        }
+    }
+    foreach name [dict keys $found] {
+        if {![dict exists $expected $name]} {
+            lappend wrong "$name unexpected"
+        }
+    }
+    return $wrong
+}
+
+test lobuf-loop-resistors {every self-bias resistor of the buffer ends on its own nodes} -body {
+    resistor_faults [file join $root build figlo_lobuf.spice] $lobuf_resistors
+} -result {}
+
+test lobuf-loop-resistor-moved {a PMOS gate resistor returned to the output is found} -body {
+    set dir [makeDirectory lobuf_moved]
+    file copy -force [file join $root cells figlo_lobuf.sch] [file join $root cells figlo_lobuf.sym] $dir
+    exec patch -s -d $dir -p2 < [file join $root tests faults lobuf_bias_on_output.patch]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    exec xschem --rcfile $rc -n -s -q -x -o $dir -N figlo_lobuf.spice \
+        --tcl "set undo_type memory; set top_is_subckt 1" [file join $dir figlo_lobuf.sch] 2>@1
+    resistor_faults [file join $dir figlo_lobuf.spice] $lobuf_resistors
+} -result {{XRP1 on out gate_p1}}
+
 test missing-netlist {a missing netlist fails} -body {
     subckt [file join $root build nocell.spice] nocell
 } -returnCodes error -match glob -result {no netlist*}
