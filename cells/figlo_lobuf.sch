@@ -149,10 +149,10 @@ T {diode, 1/4 of each gain stage PMOS} -570 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -600 60 0 0 {name=RB w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {21 kohm, 20 uA at ss_cold} -570 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -210 100 3 0 {name=CN1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {37 fF, 4x
+T {38 fF, 8x
 the NMOS gate} -290 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -210 -100 3 0 {name=CP1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {37 fF} -240 -140 0 0 0.2 0.2 {}
+T {38 fF} -240 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -120 50 0 0 {name=RF1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm from the output
 to the NMOS gate} -290 20 0 0 0.2 0.2 {}
@@ -163,10 +163,10 @@ T {output 0.67 V (lo_op, ss_cold)} 50 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {class-A current from the bias, 4x} 50 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 290 100 3 0 {name=CN2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {37 fF, 4x
+T {38 fF, 8x
 the NMOS gate} 210 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 290 -100 3 0 {name=CP2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {37 fF} 260 -140 0 0 0.2 0.2 {}
+T {38 fF} 260 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 50 0 0 {name=RF2 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm from the output
 to the NMOS gate} 210 20 0 0 0.2 0.2 {}
@@ -177,7 +177,7 @@ T {output 0.67 V (lo_op, ss_cold)} 550 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {class-A current from the bias, 4x} 550 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 770 0 3 0 {name=CC3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {37 fF} 750 -40 0 0 0.2 0.2 {}
+T {38 fF} 750 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 930 0 1 0 {name=RF3 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm self-bias
 at the trip point} 850 -60 0 0 0.2 0.2 {}

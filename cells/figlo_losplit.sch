@@ -258,7 +258,7 @@ to M2 and M3} -180 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -220 270 2 1 {name=RB2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {gate bias, 10 kohm} -200 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -360 -200 0 0 {name=R1 w=2u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {175 ohm, M1 stays saturated} -340 -280 0 0 0.2 0.2 {}
+T {190 ohm, M1 stays saturated} -340 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -60 -200 0 0 {name=R3 w=2u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {load of M3} -40 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 40 100 3 0 {name=RS4 w=1u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -92,6 +92,19 @@ Compression at a corner crossing
    the same bench then gave -0.69 dB at ff_cold_wcs and -0.25 dB at tt. The
    channel gain at tt fell from 18.7 to 16.1 dB, still far above the 6 dB row.
 
+Resistor warnings in the sign-off logs
+   Every channel run logs r3_cmc warnings "V(i1,c) voltage is greater than
+   specified by vmax" for the IF amplifier's loads and degeneration (XR1 to
+   XR4), the quad's damping resistor (XRD) and the input stage's bias
+   resistors (XR1 to XR3). They appear only before "Starting dynamic gmin
+   stepping" of each operating point, which is the first plain Newton
+   attempt, and never during a transient (iso run log, tt, schematic). The
+   kit sets no vmax, so the model's own 9.9e9 V applies, and only a
+   diverging Newton iterate reaches it. At the converged operating point
+   every resistor terminal lies within the supply, at most 1.32 V from its
+   vss body, so no resistor is driven outside its model's range. Nothing
+   was changed.
+
 LO path
 -------
 
