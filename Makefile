@@ -31,11 +31,11 @@ signoff: netlists layout
 test: netlists check signoff
 
 # main job: the conversion bench at the typical corner
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/figlo.toml conv --corner tt
 
 # stretch row, recorded in doc/iip3.rst
-iip3: netlists
+iip3: netlists layout
 	signoff sim signoff/figlo.toml iip3 --corner tt --schematic | tee build/iip3.log
 
 # netlist one leaf cell as a subcircuit
