@@ -2,38 +2,74 @@ Switching quad placement
 ========================
 
 The sixteen switches of figlo_quad are drawn by
-scripts/layout/figlo_quad.tcl in four rows and four columns. Each column of
-two rows holds one path unit, its upper switch above its lower switch with
-the mid node between them on Metal2. Rows 1 and 2 hold paths p1, p2, n2 and
-n1, and rows 3 and 4 hold n3, n4, p4 and p3. The columns are 6 um apart,
-numbered from the left, and columns 2 and 3 lie on either side of the axis
-at x = 0. The mirror image of every path is the path of the other tail with
-the same gate phases.
+scripts/layout/figlo_quad.tcl as eight path units in two rows. Each unit is
+one column, its upper switch (on the tail side) in the bottom row and its
+lower switch (on the output side) in the top row, which is flipped. The mid
+node of a unit crosses the band between the rows on Metal3. Tails are
+collected under the array and the outputs over it.
 
-======  ====  =====  ===  ======
-Switch  Path  Gate   Row  Column
-======  ====  =====  ===  ======
-MU1     p1    lo0    1    1
-MU2     p2    lo180  1    2
-MU6     n2    lo180  1    3
-MU5     n1    lo0    1    4
-ML1     p1    lo90   2    1
-ML2     p2    lo270  2    2
-ML6     n2    lo270  2    3
-ML5     n1    lo90   2    4
-MU7     n3    lo90   3    1
-MU8     n4    lo270  3    2
-MU4     p4    lo270  3    3
-MU3     p3    lo90   3    4
-ML7     n3    lo180  4    1
-ML8     n4    lo0    4    2
-ML4     p4    lo0    4    3
-ML3     p3    lo180  4    4
-======  ====  =====  ===  ======
+The columns lie at x = -23, -17, -11, -5, 5, 11, 17 and 23 um, numbered 1 to
+8 from the left, with 10 um on the axis for the LO bundle. The mirror image of
+every unit is the unit of the other tail with the same gate phases.
 
-The rows sit symmetrically about the centre line, so the eight switches on
-each tail and the four gates of each phase have their centroid at the centre
-of the array. You can read this from the table, where lo0 drives columns 1
-and 4 of row 1 and columns 2 and 3 of row 4. Each row ends at both sides in a
-dummy switch (MD1 to MD8, at x = -15 and 15 um) whose gate, source and drain
-are tied to its vdd guard ring.
+======  ====  ======  ======  =====
+Column  Path  Switch  Row     Gate
+======  ====  ======  ======  =====
+1       n4    MU8     bottom  lo270
+1       n4    ML8     top     lo0
+2       p3    MU3     bottom  lo90
+2       p3    ML3     top     lo180
+3       p2    MU2     bottom  lo180
+3       p2    ML2     top     lo270
+4       n1    MU5     bottom  lo0
+4       n1    ML5     top     lo90
+5       p1    MU1     bottom  lo0
+5       p1    ML1     top     lo90
+6       n2    MU6     bottom  lo180
+6       n2    ML6     top     lo270
+7       n3    MU7     bottom  lo90
+7       n3    ML7     top     lo180
+8       p4    MU4     bottom  lo270
+8       p4    ML4     top     lo0
+======  ====  ======  ======  =====
+
+Centroids
+---------
+
+The tail_p units sit at x = -17, -11, 5 and 23 um and the tail_n units at
+their mirror images, so each tail's eight switches have their centroid at the
+centre of the array. Every phase drives two gates in each row, at mirrored
+columns (lo0 at x = -5 and 5 um in the bottom row and -23 and 23 um in the top
+row), so its centroid is at the centre too, and every phase has the same
+number of gates in each row.
+
+Four rows cannot give both. With mirrored units, each phase has its gates in
+two rows, and only the two outer or the two inner rows of four are centred,
+so phases in one outer and one inner row (the same rows for every phase) have
+their centroids 3.7 um above or below the centre.
+
+LO feeds
+--------
+
+Each phase has one bus on Metal2 in the band between the rows, with a vss
+shield above and below it, and every gate rises or drops to its bus on
+Metal1. A phase's two risers in the bottom row and its two in the top row
+together span the band once each side, so the risers of every phase have the
+same length whatever the height of its bus. The bundle enters on the axis in
+the order lo0, lo90, lo270, lo180 with a vss track on each side of every
+phase, and each bus runs on past its last riser by half its height over the
+lowest bus, so bundle track and bus together are also the same length. The
+script prints each phase's length from the cell edge (99.08 um).
+
+Every pair of phases crosses nine times: four risers of each under the
+other's bus, and one bundle track over a lower bus. The crossings with the
+mid nodes, the vdd straps and the output lines are the same for every phase.
+
+Substrate and dummies
+---------------------
+
+A p+ tap ring on vss surrounds the array, 1 um outside the wells, with a
+continuous contact strip on every side. The five vss shields of the band end
+on its sides, and it is tied to the quad's vss rails at its four corners.
+Each row ends at both sides in a dummy switch (MD1 to MD4, at x = -29 and
+29 um) whose gate, source and drain are tied to its vdd guard ring.

@@ -42,6 +42,27 @@ proc pin_box {child name} {
     return [box values]
 }
 
+# Every labelled piece of one pin, read from the child's .mag in um
+proc pin_pieces {child name} {
+    set in [open $child.mag]
+    set text [read $in]
+    close $in
+    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
+    set scale [expr {0.01 * $numerator / $denominator}]
+    set pieces {}
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> x1 y1 x2 y2 label]
+                && $label eq $name} {
+            lappend pieces [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    if {[llength $pieces] == 0} {
+        error "$child has no pin $name"
+    }
+    return $pieces
+}
+
 # Read the children's pins before placing them
 puts "figlo_rfcore: reading the children"
 lassign [extent figlo_rfin] in_left in_bottom in_right in_top
@@ -49,9 +70,10 @@ lassign [extent figlo_quad] quad_left quad_bottom quad_right quad_top
 foreach name {tail_p tail_n rf_in ib_rf vdd vss} {
     set in_pin($name) [pin_box figlo_rfin $name]
 }
-foreach name {tail_p tail_n lo0 lo90 lo180 lo270 mix_p mix_n vdd vss} {
+foreach name {tail_p tail_n lo0 lo90 lo180 lo270 mix_p mix_n vdd} {
     set quad_pin($name) [pin_box figlo_quad $name]
 }
+set quad_grounds [pin_pieces figlo_quad vss]
 load $cell
 box values 0um 0um 0um 0um
 
@@ -81,18 +103,17 @@ foreach name {tail_p tail_n} side {-1 1} edge [list $left $right] {
         [expr {$edge + 0.5 * (1 - $side)}] [expr {$tail_y + 0.5}]
 }
 
-# Drop the quad's vss rails on both sides onto the input stage's vss ring
+# Tie the substrate under the gap with an n-well band on vdd_rf, full width
 puts "figlo_rfcore: supplies"
-lassign $quad_pin(vss) v1 v2 v3 v4
-set rail [expr {($v1 + $v3) / 2.0}]
-set ring_y [expr {$in_top - 1.0}]
-foreach x [list [expr {-$rail}] $rail] {
-    wire m5 1.0 $x $ring_y $x [expr {$quad_y + $v4}]
-    stack $x $ring_y 2 5
-}
+set band_low [expr {$in_top + 1.0}]
+set band_high [expr {$quad_foot - 1.0}]
+set vdd_y [expr {($band_low + $band_high) / 2.0}]
+rect nwell [expr {$left + 0.5}] $band_low [expr {$right - 0.5}] $band_high
+rect nsubdiff [expr {$left + 1.0}] [expr {$vdd_y - 0.5}] [expr {$right - 1.0}] [expr {$vdd_y + 0.5}]
+rect nsubdiffcont [expr {$left + 1.3}] [expr {$vdd_y - 0.2}] [expr {$right - 1.3}] [expr {$vdd_y + 0.2}]
+rect m1 [expr {$left + 1.2}] [expr {$vdd_y - 0.3}] [expr {$right - 1.2}] [expr {$vdd_y + 0.3}]
 
 # Ring the input stage with vdd on Metal3 and feed the quad from its top side
-set vdd_y [expr {$in_top + 1.2}]
 set vdd_x [expr {$in_right + 1.9}]
 set vdd_low [expr {$in_bottom - 2.0}]
 wire m3 0.8 [expr {-$vdd_x}] $vdd_y $vdd_x $vdd_y
@@ -100,12 +121,24 @@ wire m3 0.8 [expr {-$vdd_x}] $vdd_low $vdd_x $vdd_low
 foreach x [list [expr {-$vdd_x}] $vdd_x] {
     wire m3 0.8 $x $vdd_low $x $vdd_y
 }
+for {set x [expr {-$vdd_x}]} {$x <= $vdd_x} {set x [expr {$x + 4.0}]} {
+    stack $x $vdd_y 1 3
+}
 lassign $quad_pin(vdd) w1 w2 w3 w4
 set vdd_stub [expr {($w1 + $w3) / 2.0}]
 wire m2 0.6 $vdd_stub $vdd_y $vdd_stub [expr {$quad_y + $w4}]
 via 2 $vdd_stub $vdd_y
 lassign $in_pin(vdd) w1 w2 w3 w4
 wire m3 0.4 [expr {($w1 + $w3) / 2.0}] $vdd_low [expr {($w1 + $w3) / 2.0}] $w4
+
+# Drop the quad's vss rails on both sides onto the input stage's vss ring
+lassign [lindex $quad_grounds 0] v1 v2 v3 v4
+set rail [expr {abs($v1 + $v3) / 2.0}]
+set ring_y [expr {$in_top - 1.0}]
+foreach x [list [expr {-$rail}] $rail] {
+    wire m5 1.0 $x $ring_y $x [expr {$quad_y + $v4}]
+    stack $x $ring_y 2 5
+}
 
 # Carry the LO bundle, its shields and the outputs up to the top edge
 puts "figlo_rfcore: LO feeds and outputs"
@@ -115,9 +148,11 @@ foreach name {lo0 lo90 lo180 lo270} {
     rect m3 $x1 [expr {$quad_y + $y1}] $x2 $top
     pin $name m3 $x1 [expr {$top - 0.6}] $x2 $top
 }
+# Continue the quad's vss tracks on each side of every phase
 set pitch [expr {[lindex $quad_pin(lo90) 0] - [lindex $quad_pin(lo0) 0]}]
-foreach side {-1 1} {
-    set shield [expr {$side * 2.5 * $pitch}]
+set first [expr {([lindex $quad_pin(lo0) 0] + [lindex $quad_pin(lo0) 2]) / 2.0 - $pitch / 2.0}]
+for {set k 0} {$k < 5} {incr k} {
+    set shield [expr {$first + $k * $pitch}]
     wire m3 0.3 $shield [expr {$quad_edge - 0.6}] $shield [expr {$top - 0.15}]
 }
 foreach name {mix_p mix_n} {
@@ -128,12 +163,18 @@ foreach name {mix_p mix_n} {
 
 # Bring the input, bias and vss pins to the bottom edge
 puts "figlo_rfcore: bottom pins"
-foreach {name port layer} {rf_in rf_in m6 ib_rf ib_rf m4 vss vss_rf m2} {
+foreach {name layer} {rf_in m6 ib_rf m4} {
+    lassign $in_pin($name) x1 y1 x2 y2
+    rect $layer $x1 $bottom $x2 $y2
+    pin $name $layer $x1 $bottom $x2 [expr {$bottom + 0.6}]
+}
+pin vdd_rf m3 [expr {$vdd_x - 0.4}] $bottom [expr {$vdd_x + 0.4}] $vdd_low
+
+foreach {name port layer} {vss vss_rf m2} {
     lassign $in_pin($name) x1 y1 x2 y2
     rect $layer $x1 $bottom $x2 $y2
     pin $port $layer $x1 $bottom $x2 [expr {$bottom + 0.6}]
 }
-pin vdd_rf m3 [expr {$vdd_x - 0.4}] $bottom [expr {$vdd_x + 0.4}] $vdd_low
 
 puts [format "figlo_rfcore: cell %.2f x %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
 save $cell
