@@ -73,6 +73,7 @@ foreach name {tail_p tail_n rf_in ib_rf vdd vss} {
 foreach name {tail_p tail_n lo0 lo90 lo180 lo270 mix_p mix_n vdd} {
     set quad_pin($name) [pin_box figlo_quad $name]
 }
+set in_grounds [pin_pieces figlo_rfin vss]
 set quad_grounds [pin_pieces figlo_quad vss]
 load $cell
 box values 0um 0um 0um 0um
@@ -131,13 +132,20 @@ via 2 $vdd_stub $vdd_y
 lassign $in_pin(vdd) w1 w2 w3 w4
 wire m3 0.4 [expr {($w1 + $w3) / 2.0}] $vdd_low [expr {($w1 + $w3) / 2.0}] $w4
 
-# Drop the quad's vss rails on both sides onto the input stage's vss ring
-lassign [lindex $quad_grounds 0] v1 v2 v3 v4
-set rail [expr {abs($v1 + $v3) / 2.0}]
-set ring_y [expr {$in_top - 1.0}]
-foreach x [list [expr {-$rail}] $rail] {
-    wire m5 1.0 $x $ring_y $x [expr {$quad_y + $v4}]
-    stack $x $ring_y 2 5
+# Take the quad's vss down both sides, outside the input stage, to the bottom corners
+# The quad returns to vss_rf only at the pins, so none of its current flows
+# in the input stage's ring or shield.
+set strap_x [expr {$in_right + $margin - 0.8}]
+foreach piece $quad_grounds {
+    lassign $piece x1 y1 x2 y2
+    set side [expr {$x1 < 0 ? -1 : 1}]
+    set strap [expr {$side * $strap_x}]
+    set inner [expr {$side < 0 ? $x2 : $x1}]
+    rect m5 [expr {min($inner, $strap - 0.6)}] [expr {$quad_y + $y1 - 1.2}] \
+        [expr {max($inner, $strap + 0.6)}] [expr {$quad_y + $y2}]
+    rect m5 [expr {$strap - 0.6}] $bottom [expr {$strap + 0.6}] [expr {$quad_y + $y2}]
+    stack $strap [expr {$bottom + 0.5}] 2 5
+    set corner($side) [list $strap $strap]
 }
 
 # Carry the LO bundle, its shields and the outputs up to the top edge
@@ -170,10 +178,20 @@ foreach {name layer} {rf_in m6 ib_rf m4} {
 }
 pin vdd_rf m3 [expr {$vdd_x - 0.4}] $bottom [expr {$vdd_x + 0.4}] $vdd_low
 
-foreach {name port layer} {vss vss_rf m2} {
-    lassign $in_pin($name) x1 y1 x2 y2
-    rect $layer $x1 $bottom $x2 $y2
-    pin $port $layer $x1 $bottom $x2 [expr {$bottom + 0.6}]
+# Join the input stage's vss pins and the quad's straps at the corners
+# vss_rf is drawn as one labelled piece in each bottom corner.
+foreach piece $in_grounds {
+    lassign $piece x1 y1 x2 y2
+    set side [expr {$x1 < 0 ? -1 : 1}]
+    rect m2 $x1 $bottom $x2 $y2
+    lappend corner($side) $x1 $x2
+}
+foreach side {-1 1} {
+    set reach [lsort -real $corner($side)]
+    set x1 [expr {min([lindex $reach 0], $side * $strap_x - 0.6)}]
+    set x2 [expr {max([lindex $reach end], $side * $strap_x + 0.6)}]
+    rect m2 $x1 $bottom $x2 [expr {$bottom + 1.0}]
+    pin vss_rf m2 $x1 $bottom $x2 [expr {$bottom + 0.6}]
 }
 
 puts [format "figlo_rfcore: cell %.2f x %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
