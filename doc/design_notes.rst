@@ -237,6 +237,21 @@ Tank detuned by the drawn wiring
    which would remove part of the 27 fF and let the inductance grow again,
    were not tried.
 
+Phase centroids in four rows
+   With the quad's four rows holding mirrored path units, each phase has its
+   gates in two rows. Placing every phase in one outer and one inner row, so
+   that all phases see the same feeds, put the centroids of lo0 and lo180
+   3.7 um above the array's centre and those of lo90 and lo270 3.7 um below
+   it, because only the two outer or the two inner rows are centred. The
+   quad is now two rows of eight units (doc/quad_placement.rst), where every
+   phase has two gates in each row and its centroid on the centre.
+
+Mid pads against the inner strips
+   The first two-row quad joined each mid node with 0.5 um via pads on the
+   inner source and drain bars, which left 0.16 um of Metal2 to the inner
+   strips and gave 32 M2.b errors (signoff drc). The pads there are now
+   0.3 um wide.
+
 Real-number model
 -----------------
 

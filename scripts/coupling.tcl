@@ -51,17 +51,21 @@ proc coupling::nets {pairs} {
     lsort -unique [concat {*}[dict keys $pairs]]
 }
 
+proc coupling::require {pairs names} {
+    set known [nets $pairs]
+    foreach net $names {
+        if {$net ni $known} {
+            error "net $net is not in the netlist"
+        }
+    }
+}
+
 # coupling of each phase into a net, and of the in-phase pairs at 2 fLO
 proc coupling::report {pairs} {
     variable phases
     variable sensitive
     variable balanced
-    set known [nets $pairs]
-    foreach net [concat $phases $sensitive $balanced] {
-        if {$net ni $known} {
-            error "net $net is not in the netlist"
-        }
-    }
+    require $pairs [concat $phases $sensitive $balanced]
     set rows {}
     foreach victim [concat $sensitive $balanced] {
         set row [list $victim]
@@ -89,6 +93,94 @@ proc coupling::imbalance {rows} {
     return $worst
 }
 
+# coupling between each pair of phases, in fF
+proc coupling::phase_pairs {pairs} {
+    variable phases
+    require $pairs $phases
+    set result {}
+    foreach a $phases {
+        foreach b [lrange $phases [expr {[lsearch $phases $a] + 1}] end] {
+            lappend result [list $a $b [expr {[between $pairs $a $b] * 1e15}]]
+        }
+    }
+    return $result
+}
+
+# coupling of each phase to the vss nets and to the vdd nets, in fF
+proc coupling::supplies {pairs} {
+    variable phases
+    require $pairs $phases
+    set grounds [lsearch -all -inline -glob [nets $pairs] vss*]
+    set supplies [lsearch -all -inline -glob [nets $pairs] vdd*]
+    if {[llength $grounds] == 0} {
+        error "no vss net in the netlist"
+    }
+    set result {}
+    foreach phase $phases {
+        set vss 0.0
+        set vdd 0.0
+        foreach net $grounds {
+            set vss [expr {$vss + [between $pairs $phase $net]}]
+        }
+        foreach net $supplies {
+            set vdd [expr {$vdd + [between $pairs $phase $net]}]
+        }
+        lappend result [list $phase [expr {$vss * 1e15}] [expr {$vdd * 1e15}]]
+    }
+    return $result
+}
+
+# each phase's load: to vss plus twice its coupling to every other phase, in fF
+proc coupling::loads {pairs} {
+    variable phases
+    set result {}
+    foreach row [supplies $pairs] {
+        lassign $row phase load
+        foreach other $phases {
+            if {$other ne $phase} {
+                set load [expr {$load + 2e15 * [between $pairs $phase $other]}]
+            }
+        }
+        lappend result [list $phase $load]
+    }
+    return $result
+}
+
+# largest less smallest of the second field of each entry
+proc coupling::spread {entries} {
+    set values [lmap entry $entries {lindex $entry 1}]
+    expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
+}
+
+# differential 2 fLO drive: (lo0 + lo180) less (lo90 + lo270), p net less n net
+proc coupling::offset_drive {rows} {
+    foreach row $rows {
+        lassign [lrange $row end-1 end] even odd
+        set drive([lindex $row 0]) [expr {$even - $odd}]
+    }
+    foreach net {tail_p tail_n mix_p mix_n} {
+        if {![info exists drive($net)]} {
+            error "no row for $net"
+        }
+    }
+    list [list tail [expr {$drive(tail_p) - $drive(tail_n)}]] \
+        [list mix [expr {$drive(mix_p) - $drive(mix_n)}]]
+}
+
+# all four phases into each balanced net
+proc coupling::net_sums {rows} {
+    variable balanced
+    set result {}
+    foreach net $balanced {
+        set row [lsearch -inline -index 0 $rows $net]
+        if {$row eq ""} {
+            error "no row for $net"
+        }
+        lappend result [list $net [expr {[tcl::mathop::+ {*}[lrange $row 1 4]]}]]
+    }
+    return $result
+}
+
 # run from the command line
 if {[info exists argv0] && [file tail $argv0] eq "coupling.tcl"} {
     set path [lindex $argv 0]
@@ -96,7 +188,10 @@ if {[info exists argv0] && [file tail $argv0] eq "coupling.tcl"} {
         set path [file join [file dirname [info script]] .. build extracted figlo_rfcore.spice]
     }
     if {[catch {
-        set rows [coupling::report [coupling::load $path]]
+        set pairs [coupling::load $path]
+        set rows [coupling::report $pairs]
+
+        # Print each phase into the sensitive and balanced nets
         puts [format "%-18s %7s %7s %7s %7s %10s %10s" net lo0 lo90 lo180 lo270 lo0+lo180 lo90+lo270]
         set worst 0.0
         foreach row $rows {
@@ -107,6 +202,29 @@ if {[info exists argv0] && [file tail $argv0] eq "coupling.tcl"} {
         }
         puts [format "largest coupling of one phase into a sensitive net = %.3f fF" $worst]
         puts [format "largest pair-sum difference between mirrored nets = %.3f fF" [coupling::imbalance $rows]]
+
+        # Print phase to phase, phase to supply and each phase's load
+        puts ""
+        foreach entry [coupling::phase_pairs $pairs] {
+            puts [format "%-6s to %-6s %7.3f fF" {*}$entry]
+        }
+        puts ""
+        puts [format "%-6s %9s %9s %9s" phase to_vss to_vdd load]
+        foreach supply [coupling::supplies $pairs] load [coupling::loads $pairs] {
+            puts [format "%-6s %9.3f %9.3f %9.3f" {*}$supply [lindex $load 1]]
+        }
+        puts [format "load spread between phases = %.3f fF" [coupling::spread [coupling::loads $pairs]]]
+
+        # Print the differential 2 fLO drive and the per-net sums
+        puts ""
+        foreach entry [coupling::offset_drive $rows] {
+            puts [format "difference of differences into %s = %.3f fF" {*}$entry]
+        }
+        set sums [coupling::net_sums $rows]
+        foreach entry $sums {
+            puts [format "all phases into %-6s = %.3f fF" {*}$entry]
+        }
+        puts [format "per-net sum spread = %.3f fF" [coupling::spread $sums]]
     } message]} {
         puts stderr "coupling: $message"
         exit 1
