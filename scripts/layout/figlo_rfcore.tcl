@@ -42,7 +42,7 @@ proc pin_box {child name} {
     return [box values]
 }
 
-# Every labelled piece of one pin, read from the child's .mag in um
+# Every labelled piece of one pin, read from the child's .mag: its metal level and box in um
 proc pin_pieces {child name} {
     set in [open $child.mag]
     set text [read $in]
@@ -51,9 +51,9 @@ proc pin_pieces {child name} {
     set scale [expr {0.01 * $numerator / $denominator}]
     set pieces {}
     foreach line [split $text \n] {
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> x1 y1 x2 y2 label]
+        if {[regexp {^rlabel metal(\d) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> metal x1 y1 x2 y2 label]
                 && $label eq $name} {
-            lappend pieces [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+            lappend pieces [list $metal [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                 [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
     }
@@ -137,7 +137,7 @@ wire m3 0.4 [expr {($w1 + $w3) / 2.0}] $vdd_low [expr {($w1 + $w3) / 2.0}] $w4
 # in the input stage's ring or shield.
 set strap_x [expr {$in_right + $margin - 0.8}]
 foreach piece $quad_grounds {
-    lassign $piece x1 y1 x2 y2
+    lassign $piece metal x1 y1 x2 y2
     set side [expr {$x1 < 0 ? -1 : 1}]
     set strap [expr {$side * $strap_x}]
     set inner [expr {$side < 0 ? $x2 : $x1}]
@@ -181,9 +181,11 @@ pin vdd_rf m3 [expr {$vdd_x - 0.4}] $bottom [expr {$vdd_x + 0.4}] $vdd_low
 # Join the input stage's vss pins and the quad's straps at the corners
 # vss_rf is drawn as one labelled piece in each bottom corner.
 foreach piece $in_grounds {
-    lassign $piece x1 y1 x2 y2
+    lassign $piece metal x1 y1 x2 y2
     set side [expr {$x1 < 0 ? -1 : 1}]
-    rect m2 $x1 $bottom $x2 $y2
+    rect m$metal $x1 $bottom $x2 $y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    stack $x [expr {$bottom + 0.5}] [expr {min($metal, 2)}] [expr {max($metal, 2)}]
     lappend corner($side) $x1 $x2
 }
 foreach side {-1 1} {
