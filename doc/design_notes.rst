@@ -252,6 +252,13 @@ Mid pads against the inner strips
    strips and gave 32 M2.b errors (signoff drc). The pads there are now
    0.3 um wide.
 
+Layout fault lost in the redraw
+   After the quad was redrawn in two rows, the layout fault's patch no longer
+   applied (signoff run, faults), because the unit table it edits had moved.
+   The patch was made again against the new table, where MU1's riser lands
+   on the lo90 bus and nothing else moves. LVS then reports that lo0 lacks one
+   gate and lo90 has one more, with no open net.
+
 Real-number model
 -----------------
 

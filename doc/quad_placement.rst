@@ -65,6 +65,28 @@ Every pair of phases crosses nine times: four risers of each under the
 other's bus, and one bundle track over a lower bus. The crossings with the
 mid nodes, the vdd straps and the output lines are the same for every phase.
 
+Extracted loads
+---------------
+
+You can read these with ``tclsh scripts/coupling.tcl`` after ``signoff extract
+signoff/figlo_rfcore.toml figlo_rfcore``. A phase's load is its capacitance to
+vss plus twice its coupling to each other phase.
+
+=====  ==========  ==========  ===========
+Phase  To vss, fF  To vdd, fF  Load, fF
+=====  ==========  ==========  ===========
+lo0    28.871      5.119       29.859
+lo90   28.894      4.941       30.134
+lo180  28.933      4.783       30.040
+lo270  28.932      4.967       29.772
+=====  ==========  ==========  ===========
+
+The phases couple to each other by 0.128 to 0.272 fF a pair. The difference
+of differences, [(lo0 + lo180) - (lo90 + lo270)] into tail_p less the same
+into tail_n, is 0.000 fF, and 0.048 fF for mix_p and mix_n. All four phases
+couple 1.607 fF into each tail, 1.844 fF into mix_p and 1.887 fF into mix_n,
+and none couples into rf_in or the input stage's gate nets.
+
 Substrate and dummies
 ---------------------
 
