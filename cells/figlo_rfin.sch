@@ -93,11 +93,14 @@ N 20 130 20 440 {lab=vss}
 N 20 100 40 100 {lab=vss}
 N 40 100 40 130 {lab=vss}
 N 40 130 20 130 {lab=vss}
-N 20 70 20 20 {lab=tail_n}
-N 20 20 300 20 {lab=tail_n}
+N 20 -30 20 70 {lab=cascode}
+N 20 -90 20 -120 {lab=tail_n}
+N 20 -120 300 -120 {lab=tail_n}
+N -20 -60 -60 -60 {lab=gate_cg}
+N 20 -60 40 -60 {lab=vss}
 C {ipin.sym} -800 0 0 0 {name=p1 lab=rf_in}
 C {opin.sym} 300 -320 0 0 {name=p2 lab=tail_p}
-C {opin.sym} 300 20 0 0 {name=p3 lab=tail_n}
+C {opin.sym} 300 -120 0 0 {name=p3 lab=tail_n}
 C {ipin.sym} -1440 160 0 0 {name=p4 lab=ib_rf}
 C {iopin.sym} -1440 -440 2 0 {name=p5 lab=vdd}
 C {iopin.sym} -1440 440 2 0 {name=p6 lab=vss}
@@ -114,6 +117,9 @@ C {lab_pin.sym} -500 -140 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} -660 -220 0 0 {name=l11 lab=bias_cg}
 C {lab_wire.sym} -70 0 0 0 {name=l12 lab=gate_tail}
 C {lab_pin.sym} -60 210 0 0 {name=l13 lab=ib_rf}
+C {lab_pin.sym} -60 -60 0 0 {name=l14 lab=gate_cg}
+C {lab_pin.sym} 40 -60 2 0 {name=l15 lab=vss}
+C {lab_wire.sym} 20 20 0 0 {name=l16 lab=cascode}
 C {sg13g2_pr/cap_cmim.sym} -660 0 3 0 {name=CB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 T {DC block, 5.4 pF, 6 ohm at 5.25 GHz} -780 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -220 0 0 {name=M1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -121,9 +127,12 @@ T {common gate, gm near 10 mS at 0.9 mA} -200 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {common source on the input,
 gm near 10 mS, Vdsat under 0.15 V} -230 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.13u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {narrower than M2, Vds near
-vdd raises its current} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M2 at the same Vds,
+so the tails carry equal current} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M4 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, same as M1 on gate_cg,
+holds M3's drain at the input node} 60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -440 40 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {0.6 pF, 8x the gate} -600 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -150 0 3 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -135,17 +144,19 @@ T {10 kohm, pole at 26 MHz} -200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -600 -220 3 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {10 kohm into C1} -700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -500 -190 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-T {0.94 pF AC ground for M1} -640 -120 0 0 0.2 0.2 {}
+T {0.94 pF AC ground for M1 and M4} -640 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1300 300 0 1 {name=MB l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bias diode, M2 and M3 at 11x} -1420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1180 300 0 0 {name=MC l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copies ib_rf to the PMOS mirror} -1200 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -300 0 0 {name=MP l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.1 mA mirror, long channel} -1260 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -300 0 0 {name=MQ l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.2 V from vdd at ss_cold} -1040 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -60 0 0 {name=M1R l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica of M1 at 1/10} -950 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1020 100 0 0 {name=M2R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -300 0 0 {name=MP l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.1 mA diode, twice MQ, low Vsg
+keeps MC's Vds near MB's} -1260 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -300 0 0 {name=MQ l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 120, Vdsat 0.11 V,
+saturated with 0.17 V at ss_cold} -1040 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -60 0 0 {name=M1R l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of M1 at 1/20} -950 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 100 0 0 {name=M2R l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {in triode, holds the replica source,
-so the input, near 0.2 V} -1040 170 0 0 0.2 0.2 {}
+so the input, at 0.22 V at ss_cold} -1040 170 0 0 0.2 0.2 {}
