@@ -57,10 +57,15 @@ N -1060 100 -1040 100 {lab=bias_cg}
 N -1000 -60 -980 -60 {lab=vss}
 N -980 -60 -980 -20 {lab=vss}
 N -1000 -30 -1000 70 {lab=replica}
-N -1000 130 -1000 440 {lab=vss}
+N -1000 130 -1000 170 {lab=middle}
+N -1000 230 -1000 440 {lab=vss}
+N -1060 100 -1060 200 {lab=bias_cg}
+N -1060 200 -1040 200 {lab=bias_cg}
+N -1000 200 -980 200 {lab=vss}
+N -980 200 -980 230 {lab=vss}
+N -980 230 -1000 230 {lab=vss}
 N -1000 100 -980 100 {lab=vss}
 N -980 100 -980 130 {lab=vss}
-N -980 130 -1000 130 {lab=vss}
 N -800 0 -690 0 {lab=rf_in}
 N -630 0 -440 0 {lab=input}
 N -440 0 -280 0 {lab=input}
@@ -108,6 +113,8 @@ C {lab_wire.sym} -1160 0 2 0 {name=l1 lab=mirror}
 C {lab_pin.sym} -960 -200 2 0 {name=l2 lab=bias_cg}
 C {lab_pin.sym} -980 -20 2 0 {name=l3 lab=vss}
 C {lab_wire.sym} -1000 20 2 0 {name=l4 lab=replica}
+C {lab_wire.sym} -1000 150 2 0 {name=l17 lab=middle}
+C {lab_pin.sym} -980 130 2 0 {name=l18 lab=vss}
 C {lab_wire.sym} -230 0 0 0 {name=l5 lab=input}
 C {lab_wire.sym} -500 100 2 0 {name=l6 lab=gate_input}
 C {lab_pin.sym} -620 100 0 0 {name=l7 lab=ib_rf}
@@ -149,14 +156,17 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1300 300 0 1 {name=MB l=0.13u w=3.6u ng=1 m=1 mo
 T {bias diode, M2 and M3 at 11x} -1420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1180 300 0 0 {name=MC l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copies ib_rf to the PMOS mirror} -1200 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -300 0 0 {name=MP l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -300 0 0 {name=MP l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {0.1 mA diode, twice MQ, low Vsg
 keeps MC's Vds near MB's} -1260 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -300 0 0 {name=MQ l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -300 0 0 {name=MQ l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {W/L 120, Vdsat 0.11 V,
 saturated with 0.17 V at ss_cold} -1040 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -60 0 0 {name=M1R l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica of M1 at 1/20} -950 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1020 100 0 0 {name=M2R l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {in triode, holds the replica source,
-so the input, at 0.22 V at ss_cold} -1040 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 100 0 0 {name=M2R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1020 200 0 0 {name=M2S l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2R and M2S in series, in triode,
+hold the replica source, so the input,
+at 0.22 V at ss_cold; two 1 um devices
+in place of one too narrow to draw} -960 240 0 0 0.2 0.2 {}
