@@ -290,3 +290,85 @@ Band-pass from a held LO
    at tt. Against channel transients it was 0.20 dB high at 5.15 GHz and
    0.17 dB low at 5.35 GHz. It is now fitted to the front's gains at 5.15,
    5.25 and 5.35 GHz with the LO tracking (doc/model_sweeps.rst).
+
+Input stage with balanced tails
+-------------------------------
+
+Balanced tails, hand analysis
+   M1 and M3 used to carry 0.94 and 1.30 mA at tt (sim/core/core_op.sp,
+   schematic). M2 and M3 shared a gate bias, but M2's drain sat at the input
+   node (0.25 V) and M3's at the tail (1.18 V), and at L = 0.13 um the drain
+   voltage moves the current by about a third over that range, so no width
+   ratio held at every corner. M3 is now M2's size and drives tail_n through
+   a cascode M4 of M1's size whose gate is gate_cg. M1 and M4 carry the same
+   current with the same gate, so their sources sit at the same voltage, and
+   M3's drain is held at the input node. M2 and M3 then have the same size,
+   gate-source voltage (R2 and R3 carry no DC current) and drain-source
+   voltage, so they carry the same current, and so do the tails. The only
+   consistent solution is I(M1) = I(M2) = I(M3) = I(M4), whatever the corner,
+   which the operating point confirms to 1e-10 at every corner
+   (doc/operating_points.rst).
+
+   The cascode costs gain. The node between M3 and M4 carries M3's drain
+   and M4's source and gate, about 200 fF against M4's 9.7 mS, a pole near
+   8 GHz. At 5.25 GHz the AC current into tail_n is 0.77 of that into tail_p
+   and lags by 15 degrees (AC run of the stage and core, tt). M3 also
+   carries 0.96 mA in place of 1.30 mA. The conversion gain on the schematic
+   fell by 0.56 dB at tt and 0.43 dB at ss_hot (conv), and the drawn core's
+   gain into the IF amplifier by 0.2 to 0.3 dB (rfcore, extracted). M4 shields
+   tail_n from M3's gate, and the common-mode reverse path now reads under
+   -33 dB (iso, extracted, tt).
+
+Headroom stack at ss_cold
+   The supply at ss_cold is shared by three drops in series, MQ's Vds, M1's
+   Vgs and the input node, which is M2's Vds: 1.08 V = 0.17 + 0.69 + 0.22 V.
+   M1's Vgs is fixed by its size and current, so every millivolt given to
+   M2's margin is taken from MQ's. MQ's saturation voltage was lowered
+   instead, from 0.225 to 0.115 V, by a W/L of 120 at a channel of 0.5 um
+   and half the current: the replica now runs at 1/20 of M1 (M1R 2 um).
+   MP is twice MQ, so MC keeps MB's own geometry and mirrors it at a ratio
+   of one. This leaves 54 mV on MQ and 42 mV on M2 at ss_cold
+   (sim/core/core_op.sp).
+
+Replica source too narrow to draw
+   The replica current halved, so M2R's resistance had to double, which
+   first gave M2R a width of 0.6 um. The kit's generator draws such a device
+   with 0.08 um2 of Metal2 on each strip and its gate pads 0.18 um from the
+   strips, and DRC failed on M2.d and M2.b. A 1 um device with a longer
+   channel gave the same resistance at ss_cold (1.15 um), but its
+   resistance rose with temperature so much that at ss_hot the input node
+   went to 0.33 V and M1's gate to 0.09 V below vdd, with MQ in triode
+   (sizing runs, ss_hot). M2R is now two 1 um by 0.13 um devices in series
+   (M2R and M2S), which hold the input node at 0.224 V at ss_cold and track
+   the temperature as the single short device did.
+
+Narrow fingers in the bias diode
+   A first try at halving MC's current split MB into two 1.7 um fingers
+   with MC as one of them. The narrower fingers raised MB's threshold, and
+   M2 and M3, mirrored from MB, rose from 0.92 to 1.16 mA at ss_cold, over
+   the current budget and with 229 fF at rf_in at ff_cold (sizing runs).
+   MB keeps its 3.6 um finger and MP is twice MQ.
+
+PMOS mirror strips against the gate pads
+   The 0.5 um channel widens the PMOS generator's gate pads, which came
+   within 0.15 um of the Metal2 on the full-length strips of MP and MQ, and
+   DRC failed on M2.b at every finger. The layout gives the strips 80% via
+   coverage, which keeps the pads clear.
+
+Input stage results
+   With the balanced stage the conversion bench reads as below (conv,
+   schematic with ``--schematic``, extracted core without it), and the
+   common-mode reverse path from the tails to rf_in at 2.6 and 5.2 GHz
+   reads -33.9 to -35.1 dB (iso, extracted, every corner). The drawn core
+   passes DRC and LVS, and its gain into the IF amplifier is 7.74 dB
+   (ss_hot) to 9.27 dB (ss_cold), with 13.55 to 16.59 dB at the IF
+   amplifier's output (signoff/figlo_rfcore.toml, rfcore).
+
+   =========  ==========  ========  ==========  ===========  ==========  ========  ==========  ===========
+   Corner     Gain, sch.  S11, sch  -22 dBm     rf_in, sch.  Gain, ext.  S11, ext  -22 dBm     rf_in, ext.
+   =========  ==========  ========  ==========  ===========  ==========  ========  ==========  ===========
+   tt         12.22 dB    -15.70    -0.109 dB   192 fF       13.26 dB    -12.95    -0.123 dB   262 fF
+   ss_hot     12.31 dB    -15.64    -0.166 dB   177 fF       13.31 dB    -12.75    -0.186 dB   250 fF
+   ss_cold    15.69 dB    -16.02    -0.132 dB   193 fF       16.77 dB    -13.31    -0.168 dB   262 fF
+   ff_cold    12.71 dB    -15.22    -0.095 dB   213 fF       13.54 dB    -12.84    -0.100 dB   279 fF
+   =========  ==========  ========  ==========  ===========  ==========  ========  ==========  ===========

@@ -16,28 +16,73 @@ low, 100 uA into ib_rf).
 =========================  ==========  =============================  =============================  ==========================
 Device                     W/L (um)    tt                             ss_cold                        Region
 =========================  ==========  =============================  =============================  ==========================
-M1 common gate             40/0.13     0.944 mA, 0.601/0.936/0.182    0.906 mA, 0.682/0.864/0.164    saturation
-M2 common source, input    40/0.13     0.944 mA, 0.615/0.251/0.201    0.906 mA, 0.696/0.203/0.182    saturation, 21 mV margin
-M3 common source, tail     36/0.13     1.30 mA, 0.615/1.181/0.202     1.20 mA, 0.696/1.063/0.182     saturation
+M1 common gate             40/0.13     0.962 mA, 0.606/0.920/0.183    0.926 mA, 0.687/0.848/0.166    saturation
+M2 common source, input    40/0.13     0.962 mA, 0.615/0.271/0.201    0.926 mA, 0.696/0.224/0.182    saturation, 42 mV margin
+M3 common source, tail     40/0.13     0.962 mA, 0.615/0.271/0.201    0.926 mA, 0.696/0.224/0.182    saturation, as M2
+M4 cascode of M3           40/0.13     0.962 mA, 0.606/0.920/0.183    0.926 mA, 0.687/0.848/0.166    saturation, as M1
 MB bias diode              3.6/0.13    100 uA, 0.615/0.615/0.199      100 uA, 0.696/0.696/0.179      saturation
-MC mirror                  3.6/0.13    95 uA, 0.615/0.523/0.199       85 uA, 0.696/0.369/0.179       saturation
-MP PMOS diode              8/0.3       95 uA, 0.677/0.677/0.27        85 uA, 0.711/0.711/0.225       saturation
-MQ PMOS mirror             8/0.3       88 uA, 0.677/0.348/0.27        70 uA, 0.711/0.195/0.225       triode edge at ss_cold
-M1R replica of M1          4/0.13      88 uA, 0.615/0.615/0.187       70 uA, 0.673/0.673/0.155       saturation
-M2R replica source         1/0.13      88 uA, 0.852/0.237/0.32        70 uA, 0.885/0.212/0.28        triode by design
+MC mirror                  3.6/0.13    107 uA, 0.615/0.751/0.199      95 uA, 0.696/0.567/0.179       saturation
+MP PMOS diode              120/0.5     107 uA, 0.449/0.449/0.143      95 uA, 0.514/0.514/0.115       saturation
+MQ PMOS mirror             60/0.5      52 uA, 0.449/0.323/0.143       42 uA, 0.514/0.169/0.115       saturation, 54 mV margin
+M1R replica of M1          2/0.13      52 uA, 0.645/0.645/0.197       42 uA, 0.705/0.705/0.167       saturation
+M2R replica source         1/0.13      52 uA, 0.796/0.150/0.286       42 uA, 0.840/0.135/0.249       triode by design
+M2S replica source         1/0.13      52 uA, 0.877/0.081/0.336       42 uA, 0.911/0.071/0.291       triode by design
 Switches (16)              20/0.13     Vgs 1.19 when on, Vds near 0   Vgs 1.07 when on               triode, no DC current
 =========================  ==========  =============================  =============================  ==========================
+
+M3 and M4 carry exactly M2's and M1's operating points, because M4 holds
+M3's drain at the input node (doc/design_notes.rst, balanced tails). MQ
+gives 42 uA where MP's half is 47 uA at ss_cold (52 against 53 uA at tt),
+because its Vds is 0.17 V against MP's 0.51 V. MC gives 95 to 107 uA for
+MB's 100 uA, since it is MB's own geometry at a Vds within 0.14 V of MB's.
 
 Bias nodes at ss_cold, against the 0.15 V that a PMOS mirror needs:
 
 ======================  ========  ================
 Node                    Voltage   Margin to vdd
 ======================  ========  ================
-M1 gate (gate_cg)       0.885 V   0.195 V
+M1 and M4 gate          0.911 V   0.169 V
 ib_rf, M2 and M3 gates  0.696 V   0.384 V
-input node              0.203 V   (M2's Vds)
-tails                   1.063 V   and 1.067 V
+input node              0.224 V   (M2's Vds)
+cascode node            0.224 V   (M3's Vds)
+tails                   1.072 V   and 1.072 V
 ======================  ========  ================
+
+Tail currents
+~~~~~~~~~~~~~
+
+The DC current into each tail, measured in its tank inductor, at every
+corner. The first pair is the operating point of sim/core/core_op.sp. The
+second pair is the mean over a 2 ns window of sim/core/core_margin.sp, with
+the LO phases running and a -22 dBm tone at the port, where the class-AB
+stage rectifies a little more on tail_p. All runs are on the schematic.
+
+=========  ===========  ===========  ======  =================  =================  ======
+Corner     tail_p (mA)  tail_n (mA)  Ratio   tail_p at -22 dBm  tail_n at -22 dBm  Ratio
+=========  ===========  ===========  ======  =================  =================  ======
+tt         0.962        0.962        1.000   0.929              0.916              0.987
+ss_hot     0.943        0.943        1.000   0.911              0.897              0.985
+ss_cold    0.926        0.926        1.000   0.899              0.882              0.981
+ff_cold    0.986        0.986        1.000   0.957              0.948              0.990
+=========  ===========  ===========  ======  =================  =================  ======
+
+Saturation margins at -22 dBm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Vds - Vdsat of M2 and M3 at the operating point and its minimum over the RF
+cycle with a -22 dBm tone and the LO running (sim/core/core_margin.sp,
+schematic, printed as margin_dc_m2_mv and margin_peak_m2_mv). M3's drain
+moves against its gate, so its margin falls on the positive peak, while
+M2's drain follows its gate.
+
+=========  ==============  ==================  ==================
+Corner     DC, M2 and M3   M2 at the peak      M3 at the peak
+=========  ==============  ==================  ==================
+tt         70.2 mV         56.5 mV             35.8 mV
+ss_hot     56.0 mV         41.1 mV             21.4 mV
+ss_cold    42.1 mV         30.6 mV             8.4 mV
+ff_cold    80.1 mV         68.4 mV             46.6 mV
+=========  ==============  ==================  ==================
 
 LO splitter and buffers
 -----------------------

@@ -44,6 +44,7 @@ print @n.xrfcore.xrfin.xmb.nsg13_lv_nmos[vgs] @n.xrfcore.xrfin.xmb.nsg13_lv_nmos
 print @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[vgs] @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[vds] @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[vth] @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[vdss] @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[ids] @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[gm] @n.xrfcore.xrfin.xmc.nsg13_lv_nmos[gds]
 print @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[vgs] @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[vds] @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[vth] @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[vdss] @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[ids] @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[gm] @n.xrfcore.xrfin.xm1r.nsg13_lv_nmos[gds]
 print @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[vgs] @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[vds] @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[vth] @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[vdss] @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[ids] @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[gm] @n.xrfcore.xrfin.xm2r.nsg13_lv_nmos[gds]
+print @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[vgs] @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[vds] @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[vth] @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[vdss] @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[ids] @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[gm] @n.xrfcore.xrfin.xm2s.nsg13_lv_nmos[gds]
 print @n.xrfcore.xrfin.xmp.nsg13_lv_pmos[vgs] @n.xrfcore.xrfin.xmp.nsg13_lv_pmos[vds] @n.xrfcore.xrfin.xmp.nsg13_lv_pmos[vth] @n.xrfcore.xrfin.xmp.nsg13_lv_pmos[vdss] @n.xrfcore.xrfin.xmp.nsg13_lv_pmos[ids] @n.xrfcore.xrfin.xmp.nsg13_lv_pmos[gds]
 print @n.xrfcore.xrfin.xmq.nsg13_lv_pmos[vgs] @n.xrfcore.xrfin.xmq.nsg13_lv_pmos[vds] @n.xrfcore.xrfin.xmq.nsg13_lv_pmos[vth] @n.xrfcore.xrfin.xmq.nsg13_lv_pmos[vdss] @n.xrfcore.xrfin.xmq.nsg13_lv_pmos[ids] @n.xrfcore.xrfin.xmq.nsg13_lv_pmos[gds]
 print @n.xrfcore.xquad.xmu1.nsg13_lv_pmos[vgs] @n.xrfcore.xquad.xmu1.nsg13_lv_pmos[vds] @n.xrfcore.xquad.xmu1.nsg13_lv_pmos[vth] @n.xrfcore.xquad.xmu1.nsg13_lv_pmos[vdss] @n.xrfcore.xquad.xmu1.nsg13_lv_pmos[ids] @n.xrfcore.xquad.xmu1.nsg13_lv_pmos[gds]
