@@ -122,11 +122,15 @@ wire m3 0.8 [expr {-$vdd_x}] $vdd_low $vdd_x $vdd_low
 foreach x [list [expr {-$vdd_x}] $vdd_x] {
     wire m3 0.8 $x $vdd_low $x $vdd_y
 }
-for {set x [expr {-$vdd_x}]} {$x <= $vdd_x} {set x [expr {$x + 4.0}]} {
-    stack $x $vdd_y 1 3
-}
 lassign $quad_pin(vdd) w1 w2 w3 w4
 set vdd_stub [expr {($w1 + $w3) / 2.0}]
+
+# Skip the tap vias beside the quad's vdd stub, which would notch its Metal2
+for {set x [expr {-$vdd_x}]} {$x <= $vdd_x} {set x [expr {$x + 4.0}]} {
+    if {abs($x - $vdd_stub) > 1.0} {
+        stack $x $vdd_y 1 3
+    }
+}
 wire m2 0.6 $vdd_stub $vdd_y $vdd_stub [expr {$quad_y + $w4}]
 via 2 $vdd_stub $vdd_y
 lassign $in_pin(vdd) w1 w2 w3 w4
