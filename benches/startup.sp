@@ -33,10 +33,25 @@ cw_lo90 lo90 0 20f
 cw_lo180 lo180 0 20f
 cw_lo270 lo270 0 20f
 
+* one quad switch for the conduction level, on its own supply
+* The level is the gate voltage at which it carries 10 uA (0.5 uA per um of
+* width) with 50 mV from source to drain, its source at the tails' voltage.
+vcond cond_s 0 {vdd}
+vcond_ds cond_s cond_d 50m
+vcond_g cond_g 0 0
+xcond cond_d cond_g cond_s cond_s sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(lo0) v(lo90) v(lo180) v(lo270)
+save v(vdd) v(lo0) v(lo90) v(lo180) v(lo270) vcond_ds#branch
+
+* sweep the switch gate
+dc vcond_g 0 1.4 2m
+let drain_i = -vcond_ds#branch
+wrdata conduction.txt drain_i
+
+* supply ramp
 tran 2.5p 60n 0 2.5p
 linearize
 let supply = v(vdd)

@@ -163,6 +163,10 @@ proc startup_table {path starts {low_share 0.47} {stop 60e-9}} {
         puts $out $row
     }
     close $out
+
+    # switch sweep with its conduction level at half the supply
+    file copy -force [file join [file dirname [info script]] cases conduction_sweep.txt] \
+        [file join [file dirname $path] conduction.txt]
 }
 
 test startup-figures {phases that start at 15 ns with 47% low time} -body {

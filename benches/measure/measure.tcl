@@ -10,6 +10,9 @@ namespace eval measure {
     variable rf 5.25e9
     variable fundamental 2.65e9
     variable if 50e6
+
+    # a quad switch conducts above 10 uA, 0.5 uA per um of its 20 um
+    variable conduction_current 10e-6
 }
 
 proc measure::say {name value} {
@@ -61,6 +64,13 @@ proc measure::conv {dir} {
     set gain_large [gain $large $rf]
     say gain_large_db $gain_large
     say gain_change_db [expr {$gain_large - $gain}]
+
+    # break-before-make at the switches' conduction level
+    variable conduction_current
+    set level [conduction_level [file join $dir conduction.txt] $conduction_current]
+    dict for {name value} [conduction $time $small $level] {
+        say $name $value
+    }
 }
 
 proc measure::rfcore {dir} {
@@ -119,6 +129,63 @@ proc measure::iip3 {dir} {
     set table [wave::read [file join $dir iip3.txt]]
     set time [wave::column $table time]
     say iip3_dbm [intercept $time [wave::column $table source_v] [wave::column $table if_diff] 5.25e9 5.26e9 $lo]
+}
+
+# second-order intercept from two tones, against the one-tone run's floor
+# The two wanted outputs are combined as their geometric mean, and so are the
+# two tones' available powers, since the product grows with the product of the
+# two tone amplitudes.
+proc measure::second_order {time source out single_time single_out low high lo} {
+    set tones {}
+    foreach f [list $low $high] {
+        lappend tones [wave::magnitude [wave::phasor $time $source $f]]
+    }
+    set available [expr {sqrt([lindex $tones 0] * [lindex $tones 1])}]
+    set pin [expr {10.0 * log10($available * $available / (8.0 * 50.0) / 1e-3)}]
+
+    # wanted outputs and the product at the tone spacing
+    set if_low [expr {$low - 2 * $lo}]
+    set if_high [expr {$high - 2 * $lo}]
+    set spacing [expr {$high - $low}]
+    set wanted_low [wave::magnitude [wave::phasor $time $out $if_low]]
+    set wanted_high [wave::magnitude [wave::phasor $time $out $if_high]]
+    set wanted [expr {sqrt($wanted_low * $wanted_high)}]
+    set product [wave::magnitude [wave::phasor $time $out $spacing]]
+    if {$product <= 0.0} {
+        error "no product at [format %.4g $spacing] Hz"
+    }
+
+    # the lower tone alone must give its output and little at the spacing
+    set single_wanted [wave::magnitude [wave::phasor $single_time $single_out $if_low]]
+    if {$single_wanted <= 0.0 || abs([wave::db20 [expr {$single_wanted / $wanted_low}]]) > 1.0} {
+        error "one-tone run gives [format %.4g $single_wanted] V at [format %.4g $if_low] Hz against [format %.4g $wanted_low] V with two tones"
+    }
+    set floor [wave::magnitude [wave::phasor $single_time $single_out $spacing]]
+    set margin [expr {$floor > 0.0 ? [wave::db20 [expr {$product / $floor}]] : "Inf"}]
+    return [dict create pin_dbm $pin wanted_low_mv [expr {$wanted_low * 1e3}] wanted_high_mv [expr {$wanted_high * 1e3}] \
+        product_uv [expr {$product * 1e6}] floor_uv [expr {$floor * 1e6}] floor_margin_db $margin \
+        iip2_dbm [expr {$pin + [wave::db20 [expr {$wanted / $product}]]}]]
+}
+
+proc measure::iip2 {dir} {
+    variable lo
+    set two [wave::read [file join $dir iip2_two.txt]]
+    set one [wave::read [file join $dir iip2_one.txt]]
+    set figures [second_order [wave::column $two time] [wave::column $two source_v] [wave::column $two if_diff] \
+        [wave::column $one time] [wave::column $one if_diff] 5.25e9 5.26e9 $lo]
+    set intercept [dict get $figures iip2_dbm]
+    dict unset figures iip2_dbm
+    dict for {name value} $figures {
+        say $name $value
+    }
+
+    # refuse an intercept that the settling floor could have made
+    set margin [dict get $figures floor_margin_db]
+    if {$margin < 10.0} {
+        error [format "one-tone floor of %.4g uV against a product of %.4g uV leaves %.2f dB, under the 10 dB needed, so no intercept is given" \
+            [dict get $figures floor_uv] [dict get $figures product_uv] $margin]
+    }
+    say iip2_dbm $intercept
 }
 
 # return ratio from Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -264,6 +331,131 @@ proc measure::edges {time values level} {
     return [list [expr {[tcl::mathop::+ {*}$edge(rise)] / [llength $edge(rise)]}] [expr {[tcl::mathop::+ {*}$edge(fall)] / [llength $edge(fall)]}]]
 }
 
+# gate voltage at which the switch of the DC sweep carries the given current
+# The sweep runs up in gate voltage, so the current must cross the level once, falling.
+proc measure::conduction_level {path current} {
+    set table [wave::read $path v-sweep]
+    set gate [wave::column $table v-sweep]
+    set drain [wave::column $table drain_i]
+    set found {}
+    for {set i 1} {$i < [llength $gate]} {incr i} {
+        set a [lindex $drain [expr {$i - 1}]]
+        set b [lindex $drain $i]
+        if {$a >= $current && $b < $current} {
+            set x [lindex $gate [expr {$i - 1}]]
+            set y [lindex $gate $i]
+            lappend found [expr {$x + ($a - $current) / ($a - $b) * ($y - $x)}]
+        } elseif {$a < $current && $b >= $current} {
+            error "$path: switch current rises through [format %.3g $current] A near [lindex $gate $i] V"
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$path: switch current never crosses [format %.3g $current] A"
+    }
+    if {[llength $found] > 1} {
+        error "$path: switch current crosses [format %.3g $current] A [llength $found] times"
+    }
+    return [lindex $found 0]
+}
+
+# times at which a gate falls below a level and rises above it again
+proc measure::crossings {time values level} {
+    set fall {}
+    set rise {}
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set a [lindex $values [expr {$i - 1}]]
+        set b [lindex $values $i]
+        if {($a >= $level) == ($b >= $level)} {
+            continue
+        }
+        set t0 [lindex $time [expr {$i - 1}]]
+        set t [expr {$t0 + ($level - $a) / ($b - $a) * ([lindex $time $i] - $t0)}]
+        if {$b < $level} {
+            lappend fall $t
+        } else {
+            lappend rise $t
+        }
+    }
+    return [dict create fall $fall rise $rise]
+}
+
+# share of the window that a gate spends below a level, in percent
+proc measure::below_share {time values level} {
+    set below 0.0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set a [expr {[lindex $values [expr {$i - 1}]] - $level}]
+        set b [expr {[lindex $values $i] - $level}]
+        set span [expr {[lindex $time $i] - [lindex $time [expr {$i - 1}]]}]
+        if {$a < 0 && $b < 0} {
+            set below [expr {$below + $span}]
+        } elseif {$a < 0 || $b < 0} {
+            set part [expr {min($a, $b) / ($a - $b)}]
+            set below [expr {$below + $span * abs($part)}]
+        }
+    }
+    return [expr {100.0 * $below / ([lindex $time end] - [lindex $time 0])}]
+}
+
+# shortest time from one gate leaving a level to the other reaching it
+# Each leaving edge is paired with the other gate's reaching edge within half a
+# period of it, so an edge whose partner lies outside the window is left out. A
+# reaching edge ahead of the leaving one (an overlap) gives a negative gap.
+proc measure::gap {time first second level period} {
+    set edges(first) [crossings $time $first $level]
+    set edges(second) [crossings $time $second $level]
+    set gap ""
+    foreach {leaving reaching} {first second second first} {
+        set count 0
+        foreach t [dict get $edges($leaving) rise] {
+            foreach u [dict get $edges($reaching) fall] {
+                set d [expr {$u - $t}]
+                if {abs($d) < 0.5 * $period} {
+                    incr count
+                    if {$gap eq "" || $d < $gap} {
+                        set gap $d
+                    }
+                }
+            }
+        }
+        if {$count == 0} {
+            error "no commutation from the $leaving to the $reaching gate at [format %.4g $level] V"
+        }
+    }
+    return $gap
+}
+
+# break-before-make of both complementary pairs at the conduction level, as figures
+proc measure::conduction {time table level} {
+    variable lo
+    set period [expr {1.0 / $lo}]
+    set figures [dict create conduction_v $level]
+    foreach phase {lo0 lo90 lo180 lo270} {
+        set values($phase) [wave::column $table $phase]
+        if {[llength $values($phase)] != [llength $time]} {
+            error "$phase and the window differ in length"
+        }
+    }
+
+    # gap between the conduction windows of each pair
+    set worst ""
+    foreach {a b} {lo0 lo180 lo90 lo270} {
+        set gap [gap $time $values($a) $values($b) $level $period]
+        dict set figures gap_${a}_${b}_ps [expr {$gap * 1e12}]
+        if {$worst eq "" || $gap < $worst} {
+            set worst $gap
+        }
+    }
+    dict set figures gap_ps [expr {$worst * 1e12}]
+
+    # time below the level, in percent of the period
+    foreach phase {lo0 lo90 lo180 lo270} {
+        set share($phase) [below_share $time $values($phase) $level]
+        dict set figures conduction_${phase}_pct $share($phase)
+    }
+    dict set figures conduction_diff_pct [expr {max(abs($share(lo0) - $share(lo180)), abs($share(lo90) - $share(lo270)))}]
+    return $figures
+}
+
 proc measure::startup {dir} {
     variable lo
     set table [wave::read [file join $dir startup.txt]]
@@ -317,6 +509,17 @@ proc measure::startup {dir} {
         set error [expr {max($error, abs($lag - 90.0))}]
     }
     say quadrature_error_deg $error
+
+    # break-before-make at the switches' conduction level
+    variable conduction_current
+    set level [conduction_level [file join $dir conduction.txt] $conduction_current]
+    set columns [dict create]
+    foreach phase $phases {
+        dict set columns $phase [lrange [wave::column $table $phase] end-$count end]
+    }
+    dict for {name value} [conduction $window $columns $level] {
+        say $name $value
+    }
 }
 
 # run from the command line
@@ -329,7 +532,7 @@ if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
         }
         set dir $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {conv rfcore iso iip3 stab startup}} {
+    if {$bench ni {conv rfcore iso iip2 iip3 stab startup}} {
         puts stderr "measure: unknown bench '$bench'"
         exit 2
     }
