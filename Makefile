@@ -68,13 +68,23 @@ sweeps: netlists build/extracted/figlo_rfcore.spice
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 CROSSING_BENCHES := conv iso stab startup
 CROSSING_NETLIST := --extracted
+# each section pin 60 mV under the other two: bench, corner, deck parameter
+SKEWS := conv:ss_hot:skew_rf conv:ss_hot:skew_lo conv:ss_hot:skew_if \
+	conv:ff_cold:skew_rf conv:ff_cold:skew_lo conv:ff_cold:skew_if \
+	startup:ss_hot:skew_rf startup:ss_hot:skew_lo startup:ff_cold:skew_rf startup:ff_cold:skew_lo
 crossings: netlists build/extracted/figlo_rfcore.spice
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	  xargs -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1 --cells $(CROSSING_NETLIST) > build/crossings.$$0.$$1.log 2>&1'
+	  xargs -r -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1 --cells $(CROSSING_NETLIST) > build/crossings.$$0.$$1.log 2>&1'
+	@for skew in $(SKEWS); do echo $$skew | tr : ' '; done | \
+	  xargs -r -P 4 -n 3 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1.$$2 --cells $(CROSSING_NETLIST) $$2=0.06 > build/crossings.$$0.$$1.$$2.log 2>&1'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
 	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || exit 1; \
 	done; done
+	@for skew in $(SKEWS); do set -- $$(echo $$skew | tr : ' '); \
+	  echo "== $$1 at $$2, $$3 = 60 mV"; \
+	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2.$$3 || exit 1; \
+	done
 
 # extracted core for the block runs outside sign-off
 build/extracted/figlo_rfcore.spice: $(addprefix build/layout/,$(addsuffix .mag,$(LAYOUTS)))

@@ -5,11 +5,14 @@ FIGLO conversion gain, match, power, fundamental rejection and compression
 * RF tone: open-circuit peak of -40 dBm available, 6.325 mV
 .param frf=5.25e9 arf=6.325m
 
+* supply skew: each section pin may sit below the bench supply
+.param skew_rf=0 skew_lo=0 skew_if=0
+
 * supplies, one ammeter per section
 vdd vdd 0 {vdd}
-vmrf vdd vdd_rf 0
-vmlo vdd vdd_lo 0
-vmif vdd vdd_if 0
+vmrf vdd vdd_rf {skew_rf}
+vmlo vdd vdd_lo {skew_lo}
+vmif vdd vdd_if {skew_if}
 
 * bench bias currents
 ibrf vdd_rf ib_rf 100u
@@ -37,7 +40,7 @@ xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd_rf vdd_lo vdd_if 0 0 0 figlo
 * The level is the gate voltage at which it carries 10 uA (0.5 uA per um of
 * width) with 50 mV from source to drain. Its source is moved to the tails'
 * DC voltage before the sweep, and its bulk stays at vdd as the quad's does.
-vcond_b cond_b 0 {vdd}
+vcond_b cond_b 0 {vdd - skew_rf}
 vcond_s cond_s 0 {vdd}
 vcond_ds cond_s cond_d 50m
 vcond_g cond_g 0 0

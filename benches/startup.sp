@@ -1,7 +1,11 @@
 LO path start-up from a supply ramp
 
+* supply skew: the LO path or the core may sit below the bench supply
+.param skew_rf=0 skew_lo=0
+
 * supply and bias ramp together over 10 ns
-vramp vdd 0 pwl(0 0 10n {vdd})
+vramp vdd 0 pwl(0 0 10n {vdd - skew_lo})
+vramp_rf vdd_rf 0 pwl(0 0 10n {vdd - skew_rf})
 ibias vdd ib_lo pwl(0 0 10n 100u)
 
 * LO source, 0 dBm available from 50 ohm
@@ -16,9 +20,9 @@ xbuf180 ph180 lo180 vdd 0 figlo_lobuf
 xbuf270 ph270 lo270 vdd 0 figlo_lobuf
 
 * drawn core as the gate load, tails held at vdd, RF port terminated
-ibrf vdd ib_rf pwl(0 0 10n 100u)
+ibrf vdd_rf ib_rf pwl(0 0 10n 100u)
 rrf rf_in 0 50
-xrfcore rf_in lo0 lo90 lo180 lo270 mix_p mix_n vdd vdd ib_rf vdd 0 figlo_rfcore
+xrfcore rf_in lo0 lo90 lo180 lo270 mix_p mix_n vdd_rf vdd_rf ib_rf vdd_rf 0 figlo_rfcore
 
 * channel wire estimates
 cw_lo_in lo_in 0 10f
@@ -36,7 +40,7 @@ cw_lo270 lo270 0 20f
 * one quad switch for the conduction level, on its own supply
 * The level is the gate voltage at which it carries 10 uA (0.5 uA per um of
 * width) with 50 mV from source to drain, its source at the tails' voltage.
-vcond cond_s 0 {vdd}
+vcond cond_s 0 {vdd - skew_rf}
 vcond_ds cond_s cond_d 50m
 vcond_g cond_g 0 0
 xcond cond_d cond_g cond_s cond_s sg13_lv_pmos w=20u l=0.13u ng=4 m=1
