@@ -1,0 +1,114 @@
+Second-order intercept
+======================
+
+Two strong in-band tones beat to a product at their spacing, which lands in
+the baseband of a zero-IF receiver. FIGLO states a two-tone IIP2 of at least
++30 dBm for the worst of the 10 mismatch seeds at tt on the schematic. The row
+is the project's own and lives in signoff/figlo_mismatch.toml beside the
+specification's mismatch rows.
+
+Bench
+-----
+
+benches/iip2.sp drives the whole channel (figlo) from a 50 ohm source with
+two tones at 5.25 and 5.26 GHz of -30 dBm available power each, with the LO
+at 2.6 GHz and 0 dBm and the baseband filter's input load on if_p and if_n.
+The wanted outputs fall at 50 and 60 MHz and the second-order product at
+10 MHz. Each run is 130 ns long and the DFT uses the last 100 ns, which holds
+whole periods of every tone and product. The same deck then runs the
+5.25 GHz tone alone over the same window.
+
+The measure (benches/measure/measure.tcl, iip2) prints these figures:
+
+==================  ================================================================
+Figure              Meaning
+==================  ================================================================
+pin_dbm             available power per tone, from the source's open-circuit voltage
+wanted_low_mv       differential IF amplitude at 50 MHz, two tones
+wanted_high_mv      differential IF amplitude at 60 MHz, two tones
+product_uv          differential IF amplitude at 10 MHz, two tones
+floor_uv            differential IF amplitude at 10 MHz, 5.25 GHz tone alone
+floor_margin_db     product over floor
+iip2_dbm            pin_dbm plus the wanted output over the product, in dB
+==================  ================================================================
+
+The two wanted outputs, and the two tones' powers, are combined as geometric
+means, because the product grows with the product of the two tone amplitudes.
+At +30 dBm the product is 60 dB under the wanted output, about 45 uV, and
+10 MHz is the first bin of the window, so a slow drift of the IF reads as a
+product. The measure therefore refuses the figure, and exits non-zero without
+printing iip2_dbm, when the one-tone 10 MHz bin lies less than 10 dB under
+the two-tone product. It also fails when the one-tone run's 50 MHz output
+differs from the two-tone run's by more than 1 dB, which catches a one-tone
+run that lost its tone.
+
+Run the row with::
+
+    signoff sim signoff/figlo_mismatch.toml iip2 --corner tt
+    signoff sim signoff/figlo_mismatch.toml iip2 --corner tt --samples 0
+
+The first runs the 10 seeds on several cores, so run nothing else beside it.
+
+Settling and time step
+----------------------
+
+The 30 ns before the window were chosen from a 220 ns trial of the same
+channel at tt on the schematic without mismatch, with the DFT window moved
+along the run:
+
+====================  ===========================  ======================
+Window starts at      Two-tone 10 MHz bin          One-tone 10 MHz bin
+====================  ===========================  ======================
+20 ns                 46.5 uV                      19.4 uV
+26 ns                 13.8 uV                      19.0 uV
+30 ns                 6.4 uV                       6.3 uV
+36 ns                 6.2 uV                       1.2 uV
+40 ns                 6.6 uV                       8.3 uV
+60 ns                 7.8 uV                       10.3 uV
+100 ns                13.5 uV                      4.7 uV
+120 ns                8.8 uV                       2.7 uV
+====================  ===========================  ======================
+
+The one-tone bin reads the same with reltol 1e-5 and with a 5 ps step, so it
+is a slow settling of the channel and not the solver's error. After 30 ns it
+stays between 1 and 10 uV, and a later start buys nothing within the CPU
+budget. The deck uses a 5 ps maximum step, which takes 0.45 CPU seconds per
+simulated nanosecond against 0.64 with 2.5 ps, and moves the wanted outputs by
+1% (0.09 dB) and the one-tone floor by 0.2 uV.
+
+Results
+-------
+
+Runs at tt on the schematic (every cell as its schematic, signoff sim of
+signoff/figlo_mismatch.toml):
+
+======  ===========  ==============  ==========  ========  ===========
+Seed    Wanted       Product         Floor       Margin    IIP2
+======  ===========  ==============  ==========  ========  ===========
+none    45.4 mV      5.15 uV         6.48 uV     -2.0 dB   refused
+1       45.9 mV      42.8 uV         1.92 uV     27.0 dB   30.58 dBm
+2       44.8 mV      13.8 uV         3.99 uV     10.8 dB   40.20 dBm
+3       44.4 mV      8.67 uV         5.49 uV     4.0 dB    refused
+4       44.9 mV      44.7 uV         2.81 uV     24.0 dB   30.03 dBm
+5       45.8 mV      68.2 uV         6.76 uV     20.1 dB   26.52 dBm
+6       44.2 mV      34.6 uV         5.19 uV     16.5 dB   32.11 dBm
+7       46.3 mV      49.8 uV         9.38 uV     14.5 dB   29.35 dBm
+8       44.9 mV      5.93 uV         5.61 uV     0.5 dB    refused
+9       43.4 mV      18.8 uV         6.12 uV     9.7 dB    refused
+10      45.4 mV      9.02 uV         4.10 uV     6.8 dB    refused
+======  ===========  ==============  ==========  ========  ===========
+
+The wanted column is the 50 MHz output. The row is missed: the worst measured
+seed gives 26.52 dBm (seed 5) and seed 7 gives 29.35 dBm, against at least
++30 dBm, and four seeds are refused, so the row reads as not measured. The
+refused seeds are those with the smallest products (5.9 to 18.8 uV, which
+would be 38 to 48 dBm), so the refusals hide good seeds, not bad ones.
+Without mismatch the product (5.15 uV) is no larger than the settling floor,
+so the systematic part at tt on the schematic is under about 5 uV, and the
+product of the failing seeds (up to 68 uV) comes from mismatch. These runs do
+not separate the input stage's tail imbalance from the switches' and the IF
+pair's mismatch.
+
+The run without mismatch took 113 CPU seconds. The 10 seeds took 18.0 CPU
+minutes (1080 s) and 3 min 38 s of wall time, against a budget of about
+15 CPU minutes.
