@@ -290,3 +290,72 @@ Band-pass from a held LO
    at tt. Against channel transients it was 0.20 dB high at 5.15 GHz and
    0.17 dB low at 5.35 GHz. It is now fitted to the front's gains at 5.15,
    5.25 and 5.35 GHz with the LO tracking (doc/model_sweeps.rst).
+
+Sign-off measurements
+---------------------
+
+Conduction level of the switches
+   The startup and conv benches judge break-before-make at the gate voltage
+   where one quad switch (sg13_lv_pmos, 20 um, L = 0.13 um, 4 fingers) starts
+   to conduct, not at vdd/2. Each deck sweeps the gate of one such switch in
+   a DC run on its own supply sources, with its source at the tails' DC
+   voltage (vdd in startup, the tails' operating point in conv), its bulk at
+   vdd and its drain 50 mV below its source. The level is the gate voltage at
+   which it carries 10 uA, 0.5 uA per um of width. At 1 uA per um the level
+   fell 33 to 42 mV under vdd - abs(Vth) at every corner, while 0.5 uA per um
+   lands within 10 mV of it. A check of the switch alone with its source at
+   vdd gave these levels against the model's own threshold at the same bias:
+
+   =======  =========  =========================  ========================
+   Corner   vdd        vdd - abs(Vth)             Level at 0.5 uA per um
+   =======  =========  =========================  ========================
+   tt       1.20 V     0.770 V                    0.776 V
+   ss_hot   1.08 V     0.620 V                    0.627 V
+   ss_cold  1.08 V     0.546 V                    0.536 V
+   ff_cold  1.32 V     0.909 V                    0.914 V
+   =======  =========  =========================  ========================
+
+   The startup bench reads the same levels (0.776, 0.627, 0.536 and 0.914 V).
+   In conv the tails sit about 11 mV under vdd, through the tank inductors'
+   series resistance, and the level moves down with them. The op, the sweep
+   and the four saved gates add about 4 CPU seconds to a conv run (139.7 s
+   without, 144.0 s with, tt, extracted core, block run of each deck).
+
+Complementary gates overlap at the conduction level
+   The gap between the conduction windows of lo0 and lo180 (and of lo90 and
+   lo270) is negative at tt, ss_hot and ff_cold, so both switches of a pair
+   conduct together at every commutation:
+
+   =======  =======  =========  ==========  ============================  ==========  =======
+   Corner   Level    lo0/lo180  lo90/lo270  Time below, lo0 lo90 lo180    Largest     gain_db
+                     gap        gap         lo270                         difference
+   =======  =======  =========  ==========  ============================  ==========  =======
+   tt       0.765 V  -10.0 ps   -9.4 ps     52.47, 52.34, 52.46, 52.32%   0.015%      13.649
+   ss_hot   0.616 V  -4.5 ps    -1.3 ps     51.11, 50.30, 51.06, 50.33%   0.045%      13.574
+   ss_cold  0.525 V  +10.2 ps   +18.1 ps    47.24, 45.21, 47.21, 45.23%   0.029%      16.993
+   ff_cold  0.902 V  -9.6 ps    -8.2 ps     52.25, 51.93, 52.31, 51.92%   0.063%      13.984
+   =======  =======  =========  ==========  ============================  ==========  =======
+
+   These are conv runs with the extracted core (signoff sim of
+   signoff/figlo.toml). The gain spreads by 3.42 dB over the four corners,
+   with ss_cold, the one corner with a gap, the highest. The startup bench
+   gives gaps of -11.4 and -10.4 ps at tt, -4.8 and -2.5 ps at ss_hot, +12.0
+   and +17.5 ps at ss_cold and -10.3 and -8.8 ps at ff_cold. The buffers hold
+   each gate low for 47 to 49.4% of the period at vdd/2 at tt, ss_hot and
+   ff_cold, and the switches' level lies 0.08 to 0.24 V above vdd/2 there, so
+   every gate stays under it for over 50%. Only at ss_cold does the level sit
+   under vdd/2. The gap of at least 5 ps is missed at three corners, and the
+   fix belongs to the LO path, whose last stage must trip near the switches'
+   threshold. The time below the level of complementary phases agrees within
+   0.07% of the period at every corner, inside the 0.5% budget.
+
+IIP2 refused without mismatch
+   The iip2 bench without mismatch gives a 10 MHz product of 5.15 uV and a
+   one-tone 10 MHz floor of 6.48 uV (tt, schematic), so the measure refuses
+   the figure. The floor comes from a slow settling of the channel: moving
+   the window's start from 20 to 120 ns changes it from 19 uV to between 1
+   and 10 uV, and it does not change with reltol 1e-5 or a 2.5 ps step. The
+   same refusal takes four of the 10 mismatch seeds, those with the smallest
+   products. It is not mended, because a start late enough to settle the
+   floor by another 10 dB would cost about 70 ns per run. doc/iip2.rst gives
+   the seeds.
