@@ -16,7 +16,8 @@ Conditions
 =======================  =====================================================
 Condition                Value
 =======================  =====================================================
-Supplies                 vdd_rf, vdd_lo, vdd_if 1.08 to 1.32 V, 1.2 V typical
+Supplies                 vdd_rf, vdd_lo, vdd_if 1.08 to 1.32 V, 1.2 V typical,
+                         from one rail or within 60 mV of each other
 Temperature              -40 to 85 C
 Corners                  tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
                          ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C);

@@ -79,7 +79,8 @@ simulated nanosecond against 0.64 with 2.5 ps, and moves the wanted outputs by
 Results
 -------
 
-Runs at tt on the schematic (every cell as its schematic, signoff sim of
+Runs at tt on the schematic with the earlier input stage, whose tails
+carried 0.94 and 1.30 mA (every cell as its schematic, signoff sim of
 signoff/figlo_mismatch.toml):
 
 ======  ===========  ==============  ==========  ========  ===========
@@ -112,3 +113,27 @@ pair's mismatch.
 The run without mismatch took 113 CPU seconds. The 10 seeds took 18.0 CPU
 minutes (1080 s) and 3 min 38 s of wall time, against a budget of about
 15 CPU minutes.
+
+With the balanced input stage, whose tails carry equal current at every
+corner, the 10 seeds of ``make test`` (signoff run of
+signoff/figlo_mismatch.toml, tt, schematic) read:
+
+======  ==============  ==========  ========  ===========
+Seed    Product         Floor       Margin    IIP2
+======  ==============  ==========  ========  ===========
+1       79.3 uV         4.55 uV     24.8 dB   24.97 dBm
+2       19.0 uV         4.38 uV     12.7 dB   37.62 dBm
+3       27.6 uV         3.11 uV     19.0 dB   33.63 dBm
+4       53.0 uV         6.08 uV     18.8 dB   28.18 dBm
+5       51.5 uV         4.14 uV     21.9 dB   28.65 dBm
+6       22.6 uV         4.96 uV     13.2 dB   35.63 dBm
+7       68.3 uV         4.34 uV     23.9 dB   25.71 dBm
+8       15.6 uV         5.20 uV     9.6 dB    refused
+9       13.9 uV         3.76 uV     11.4 dB   39.66 dBm
+10      45.3 uV         7.43 uV     15.7 dB   29.89 dBm
+======  ==============  ==========  ========  ===========
+
+The balanced tails did not lift the worst seed: it is now 24.97 dBm (seed 1),
+and five of the nine measured seeds lie under +30 dBm. The products spread
+over the seeds as before, so mismatch, not the tails' systematic imbalance,
+sets the figure. The row stays open in signoff/pending with this figure.

@@ -2,10 +2,11 @@ LO-to-RF isolation with package inductance on every pin
 
 * Run with blocksim --cells (and --extracted), once with split=1 and once
 * with split=0: split gives each ground pin its own 0.5 nH, joined ties the
-* three ground pins on chip and returns them through one 0.5 nH.
+* three ground pins on chip and returns them through one 0.5 nH. rf_bonds=2
+* bonds both vss_rf pads of the drawn core, each through its own 0.5 nH.
 .include $ROOT/spice/figlo_inductor.spice
 .include $ROOT/spice/figlo.spice
-.param split=1 lpin=0.5n rpin=0.1
+.param split=1 lpin=0.5n rpin=0.1 rf_bonds=1
 
 * bench supply and ground, each chip pin through its bond
 vdd vdd 0 {vdd}
@@ -18,8 +19,8 @@ rvdd_if vdd_if_mid vdd_if {rpin}
 
 * split grounds: one bond each; joined: the pins tied, one bond
 * The unused path is left open through 1 Gohm.
-lvss_rf vss_rf_mid 0 {lpin}
-rvss_rf vss_rf vss_rf_mid {split ? rpin : 1e9}
+lvss_rf vss_rf_mid 0 {lpin / rf_bonds}
+rvss_rf vss_rf vss_rf_mid {split ? rpin / rf_bonds : 1e9}
 lvss_lo vss_lo_mid 0 {lpin}
 rvss_lo vss_lo vss_lo_mid {split ? rpin : 1e9}
 lvss_if vss_if_mid 0 {lpin}
