@@ -64,3 +64,33 @@ a row of the project's own configuration.
 
 Before the damping resistor across the tank was added, ff_cold_wcs
 compressed by 1.20 dB at -22 dBm on the schematic (doc/design_notes.rst).
+
+Supply skew
+-----------
+
+The three supply pins may come from separate regulators of one rail, so
+``make crossings`` also runs conv and startup with one pin 60 mV under the
+other two (deck parameters skew_rf, skew_lo and skew_if) at ss_hot and
+ff_cold, with the drawn core extracted. The gap is the break-before-make gap
+at the switches' conduction level, worst of the two complementary pairs.
+
+=========  =======  =========  ========  =========  ==============  ==========  ============
+Corner     Low pin  Gain (dB)  S11 (dB)  Rejection  Gain change at  Gap, conv   Gap, startup
+                                         (dB)       -22 dBm (dB)    (ps)        (ps)
+=========  =======  =========  ========  =========  ==============  ==========  ============
+ss_hot     vdd_rf   13.98      -12.71    67.8       -0.13           2.5         2.4
+ss_hot     vdd_lo   13.35      -12.75    66.6       -0.23           -7.5        -5.1
+ss_hot     vdd_if   13.28      -12.72    67.5       -0.45           -4.8
+ff_cold    vdd_rf   14.09      -12.86    51.8       -0.08           -7.0        -7.6
+ff_cold    vdd_lo   13.52      -12.83    53.3       -0.10           -13.2       -13.9
+ff_cold    vdd_if   13.62      -12.84    51.8       -0.23           -9.9
+=========  =======  =========  ========  =========  ==============  ==========  ============
+
+Every row that conv measures holds with any one pin 60 mV low. The IF pin
+low costs the most compression (-0.45 dB at ss_hot), because the IF pair's
+loads then hang from a lower supply than its gates. The gap misses the plan's
+5 ps in every case but vdd_rf low at ss_hot, as it does without skew, and a
+low vdd_lo widens the overlap by about 3 ps; it is listed in signoff/pending
+(plan:lo_gap). Start-up took 33.8 and 49.2 ns at ss_hot and 9.2 and 9.6 ns at
+ff_cold with vdd_rf and vdd_lo low. The three crossings above were run before
+the balanced input stage and the new layout, and were not run again.

@@ -223,6 +223,149 @@ Findings
        0.059 fF. iso at tt: offset 0.15 mV, differential 2 fLO ripple
        0.57 mV; over 10 seeds -6.7 to +8.4 mV. Met.
 
+Review of the drawn core and of the LO path plan
+------------------------------------------------
+
+A later review of the drawn core (R3-1 to R3-10) and of the extended plan
+(Q1 to Q5) found these cases. Figures come from ``make test`` with the
+balanced input stage and the new layout unless a run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R3-1
+     - Mismatch rows judged on the extraction, where the per-finger draws average down
+     - serious
+     - The three rows move to figlo_mismatch.limits.toml, judged by signoff/figlo_mismatch.toml with every cell as its schematic
+     - make test: isolation 83.6 and 70.9 dB worst of 10 seeds, offset -14.3 to +17.4 mV (mean less and plus 3 sigma), iso, tt, schematic. Met.
+   * - R3-2
+     - The IF pair's gates sit at vdd_rf through the tank while its loads hang from vdd_if, so the pins are not independent
+     - serious
+     - Pins from one rail or within 60 mV, in the datasheet and the README's ports; each pin 60 mV low in make crossings
+     - make crossings at ss_hot and ff_cold, extracted: gain 13.28 dB or more, S11 -12.71 dB or less, rejection 51.8 dB or more, gain change -0.45 dB at worst (vdd_if low, ss_hot). Met; the gap misses as without skew (doc/crossings.rst).
+   * - R3-3
+     - No substrate tie under the core
+     - serious in silicon
+     - p+ rings on vss_rf around the quad and the input stage, n-well band on vdd_rf between them
+     - The built figlo_quad holds 104.5 um2 of p+ tap with 510 contacts, the parent a 128 um n-well band with 375 contacts, figlo_rfin its own contacted p+ ring; DRC and LVS pass (signoff/figlo_rfcore.toml); the layout picture shows the rings.
+   * - R3-4
+     - One shared vss_rf ring, 49.8 dB at 5.2 GHz at ff_cold with package inductance
+     - serious
+     - Star vss_rf, the pin at both bottom corners
+     - sim/channel/iso_ground.sp, extracted, grounds split: with both vss_rf pads bonded 56.8 and 61.8 dB at tt, 55.8 and 52.2 dB at ff_cold (2.6 and 5.2 GHz). With one vss_rf bond 51.7 and 55.4 dB at tt but 43.5 dB at 5.2 GHz at ff_cold, so both pads must be bonded (README, ports).
+   * - R3-5
+     - LO phases unshielded and unequally loaded (37.0, 51.0, 38.0, 51.7 fF)
+     - serious
+     - vss track beside every phase, equal length and crossings, gates in the same rows
+     - coupling report, extracted: loads 29.86, 30.13, 30.04, 29.77 fF (spread 0.36 fF), phase to phase 0.13 to 0.27 fF. Quadrature error (startup): 3.4, 6.6, 6.8 and 3.6 deg at tt, ss_hot, ss_cold, ff_cold, **open** against 3 deg (plan:lo_quadrature, LO path).
+   * - R3-6
+     - Break-before-make judged at vdd/2 though a PMOS switch conducts below vdd_rf - abs(Vtp)
+     - serious
+     - Timing stated at the conduction level of each corner, gap of at least 5 ps
+     - conv and startup print the gap at the level where one switch carries 0.5 uA per um at 50 mV (0.77, 0.62, 0.53, 0.90 V). conv, extracted: -10.5, -4.8, +10.4, -9.9 ps at tt, ss_hot, ss_cold, ff_cold; complementary times below the level within 0.06% of the period. **Open** (plan:lo_gap), the LO path is redesigned for it.
+   * - R3-7
+     - MQ in triode at ss_cold, M2 with 21 mV of margin, tails 0.94 and 1.30 mA
+     - serious
+     - MQ 50 mV into saturation, long mirrors, tails equal by structure
+     - M3 cascoded by M4 on gate_cg (doc/operating_points.rst, sim/core/core_op.sp, schematic): tails equal within 0.1% at every corner (0.962 mA at tt), 1.9% with the -22 dBm tone and LO on at ss_cold (core_margin.sp); MQ 54.4 mV into saturation, M2 30.6 mV at the -22 dBm peak at ss_cold. Met.
+   * - R3-8
+     - stab rebuilds each loop itself, so a miswired loop resistor still reads 80.8 deg
+     - moderate
+     - A netlist test of each loop resistor's terminals
+     - tests/netlist.test, lobuf-loop-resistors on build/figlo_lobuf.spice, and lobuf-loop-resistor-moved, which netlists the planted RP1 slip in a copy and finds XRP1 on out. Met.
+   * - R3-9
+     - The layout fault planted two slips
+     - minor
+     - The patch moves one gate only
+     - signoff/figlo_rfcore.toml fault run: LVS reports "in the layout, port lo0 lacks 1 sg13_lv_pmos gate; in the layout, port lo90 also has 1 sg13_lv_pmos gate", one wrong-phase gate and no open. Met.
+   * - R3-10
+     - L5 recorded on the tails' difference, not the per-net sums
+     - moderate, a record
+     - Difference of differences under 0.1 fF, per-net sums within 0.5 fF
+     - coupling report, extracted: difference of differences 0.000 fF into the tails and 0.048 fF into the mix nets; all phases into tail_p, tail_n, mix_p, mix_n 1.607, 1.607, 1.844, 1.887 fF (spread 0.28 fF). Met.
+   * - Q1
+     - No window at vdd/2 holds the conduction-level rule at every corner
+     - serious
+     - Window stated at the conduction level only; last stage's trip point tracks the switches' threshold
+     - The gap is printed at the conduction level (R3-6), also with vdd_lo 60 mV low: -7.5 ps at ss_hot and -13.2 ps at ff_cold (conv, make crossings). The tracking last stage is not built yet; **open** (plan:lo_gap).
+   * - Q2
+     - LO path budget under its physical floor
+     - serious
+     - LO path at most 7 mA with a lighter load
+     - conv prints each block's current at tt: LO path 11.59 mA, input stage 2.18 mA, IF amplifier 1.44 mA. Not yet built; the LO path redesign carries it.
+   * - Q3
+     - The Q quad loads the I channel
+     - serious
+     - I and Q paths conduct in turn, 37.5% low time
+     - The quadrature mode is not built yet; no run.
+   * - Q4
+     - IIP2 row without a measurement floor
+     - serious
+     - One-tone floor 10 dB under the product or the figure is refused; tails equal by structure
+     - iip2 bench, tt, schematic, 10 seeds: worst +24.97 dBm (seed 1), seed 8 refused at 9.6 dB of margin (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2); 18.0 CPU minutes against about 15 (plan:cpu_iip2).
+   * - Q5
+     - Offset budget read as already missed
+     - rejected in part
+     - The quadrature channels' offset budgeted at their own IF gain
+     - Single channel: -14.3 to +17.4 mV over 10 seeds (iso, tt, schematic), inside the 20 mV budget. The quadrature offset row waits for that mode.
+
+The drawn core before and after these changes, extracted. Before is the last
+sign-off run of the earlier core (and the new coupling report run on its
+extraction), after is ``make test`` and the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - Load of lo0, lo90, lo180, lo270 (coupling report)
+     - 37.0, 51.0, 38.0, 51.7 fF
+     - 29.86, 30.13, 30.04, 29.77 fF
+   * - Largest phase-to-phase coupling
+     - 12.45 fF
+     - 0.27 fF
+   * - Difference of differences, tails and mix nets
+     - -0.058 and 0.018 fF
+     - 0.000 and 0.048 fF
+   * - Per-net sums, tail_p, tail_n, mix_p, mix_n
+     - 2.505, 2.565, 2.829, 2.816 fF
+     - 1.607, 1.607, 1.844, 1.887 fF
+   * - Any phase into rf_in and the input-stage gates
+     - 0.000 fF
+     - 0.000 fF
+   * - Tank resonance, differential (tank_ac.sp)
+     - 5.37 (ss_cold), 5.13 GHz (ff_cold), 2.15 nH
+     - 5.36 (ss_cold), 5.11 GHz (ff_cold), 2.2 nH
+   * - Conversion gain, tt and lowest corner (conv)
+     - 13.65, 13.57 dB (ss_hot)
+     - 13.61 dB (tt), 17.20 dB at ss_cold
+   * - Isolation at 2.6 and 5.2 GHz, worst corner (iso)
+     - 96.6, 67.7 dB
+     - 96.8, 69.5 dB
+   * - S11, worst corner (conv)
+     - -12.10 dB (ss_hot)
+     - -12.72 dB (ss_hot)
+   * - Offset at tt without mismatch (iso)
+     - 0.15 mV
+     - 0.15 mV
+   * - Quadrature error, tt, ss_hot, ss_cold, ff_cold (startup)
+     - 4.1, 6.0, 5.7 deg and more
+     - 3.4, 6.6, 6.8, 3.6 deg
+   * - Isolation with 0.5 nH bonds, grounds split, ff_cold
+     - 55.8, 49.8 dB
+     - 55.8, 52.2 dB with both vss_rf pads bonded
+   * - core_gain (rfcore bench, tt)
+     - 8.31 dB, 8.00 to 9.52 dB over the corners
+     - 8.30 dB, 8.16 to 9.67 dB over the corners
+
 Planted circuit faults
 ----------------------
 

@@ -39,39 +39,54 @@ runs on its extraction. The quad is a common-centroid array
 
 ## Results
 
-Every row of the specification is judged by `signoff run signoff/figlo.toml`
-with figlo_rfcore extracted and the LO path and IF amplifier as schematics, at
-tt, ss_hot, ss_cold and ff_cold, with 10 fixed mismatch seeds at tt where the
-row asks for them. Beside each worst extracted figure is the worst figure of
-the same bench on the schematic (`signoff sim signoff/figlo.toml BENCH
---schematic`). Because the extraction draws mismatch once per finger, the
-mismatch rows were also run on the schematic with `signoff sim
-signoff/figlo.toml iso --schematic --samples 10`.
+Every row of the specification's channel is judged by `signoff run
+signoff/figlo.toml` with figlo_rfcore extracted and the LO path and IF
+amplifier as schematics, at tt, ss_hot, ss_cold and ff_cold. The three rows
+over mismatch are judged as the specification says, on the schematic, by
+`signoff run signoff/figlo_mismatch.toml`, which lists every cell as its
+schematic and runs 10 fixed seeds at tt. The figures below come from one
+`make test` run. Beside each worst extracted figure is the schematic figure
+of the same bench at tt (`signoff sim signoff/figlo.toml conv --corner tt
+--schematic`) where it was run.
 
-| Row | Limit | Extracted core | Where | Schematic | Where |
-|---|---|---|---|---|---|
-| Conversion gain at tt (function) | at least 6 dB | 13.65 dB | conv, tt | 12.78 dB | conv, tt |
-| Conversion gain | at least 6 dB | 13.57 dB | conv, ss_hot | 12.74 dB | conv, ss_hot |
-| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 53.1 dB | conv, ff_cold | 50.7 dB | conv, ff_cold |
-| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 96.6 dB | iso, ff_cold | 98.1 dB | iso, ff_cold |
-| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 67.7 dB | iso, ss_cold | 70.3 dB | iso, ss_cold |
-| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 81.8 dB | iso, tt seed 5 | 83.5 dB | iso, tt seed 2 |
-| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 72.1 dB | iso, tt seed 2 | 69.6 dB | iso, tt seed 6 |
-| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -6.7 to +8.4 mV | iso, tt | -12.3 to +14.6 mV | iso, tt |
-| S11 at 5.25 GHz | at most -10 dB | -12.10 dB | conv, ss_hot | -15.06 dB | conv, ss_hot |
-| Gain change at -22 dBm | within 1 dB | -0.19 dB | conv, ss_hot | -0.18 dB | conv, ss_hot |
-| Power with bench bias, typical | at most 20 mW | 18.72 mW | conv, tt | 18.50 mW | conv, tt |
-| IIP3, stretch, typical | at least -12 dBm | -5.58 dBm | iip3, tt | -5.48 dBm | iip3, tt (`make iip3`) |
-| Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold | 80.1 deg | stab, ff_cold |
-| Start-up after a 10 ns supply ramp | at most 100 ns | 42.7 ns | startup, ss_cold | 41.9 ns | startup, ss_cold |
-| Model gain against the transistors | within 0.5 dB | -0.008 dB | model, ss_cold | | |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Conversion gain at tt (function) | at least 6 dB | 13.61 dB (schematic 12.58 dB) | conv, tt, extracted |
+| Conversion gain | at least 6 dB | 13.61 dB, up to 17.20 dB at ss_cold | conv, tt, extracted |
+| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 51.7 dB | conv, ff_cold, extracted |
+| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 96.8 dB | iso, ff_cold, extracted |
+| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 69.5 dB | iso, ss_cold, extracted |
+| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 83.6 dB | iso, tt seed 10, schematic |
+| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 70.9 dB | iso, tt seed 8, schematic |
+| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -14.3 to +17.4 mV | iso, tt, schematic |
+| S11 at 5.25 GHz | at most -10 dB | -12.72 dB (schematic -15.68 dB at tt) | conv, ss_hot, extracted |
+| Gain change at -22 dBm | within 1 dB | -0.20 dB | conv, ss_hot, extracted |
+| Power with bench bias, typical | at most 20 mW | 18.25 mW | conv, tt, extracted |
+| IIP3, stretch, typical | at least -12 dBm | -5.62 dBm | iip3, tt, schematic |
+| Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold |
+| Start-up after a 10 ns supply ramp | at most 100 ns | 42.3 ns | startup, ss_cold, extracted core as load |
+| Model gain against the transistors | within 0.5 dB | -0.008 dB | model, ss_cold |
+| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | +24.97 dBm, seed 8 refused | iip2, tt seed 1, schematic |
 
 signoff/figlo_rfcore.toml, of kind analog, runs DRC, LVS and extraction of
 figlo_rfin, figlo_quad and figlo_rfcore, and holds the drawn core alone to
-one row: the differential 50 MHz voltage at mix_p and mix_n over the RF port
-voltage is 8.0 dB (ss_hot) to 9.5 dB, against at least 6 dB
-(benches/rfcore.sp). Its layout fault, a quad switch gate wired to the
-neighbouring phase, fails LVS. That configuration ends SIGNOFF PASS.
+one row, the differential 50 MHz voltage at mix_p and mix_n over the RF port
+voltage: 8.16 dB (ss_hot) to 9.67 dB, against at least 6 dB
+(benches/rfcore.sp). Its layout fault, one
+quad switch gate wired to the neighbouring phase, fails LVS with "in the
+layout, port lo0 lacks 1 sg13_lv_pmos gate; in the layout, port lo90 also has
+1 sg13_lv_pmos gate". That configuration ends SIGNOFF PASS.
+
+The drawn core holds a p+ substrate ring on vss_rf around the quad and
+another around the input stage, each densely contacted, with an n-well band
+with n+ taps on vdd_rf between them. vss_rf is a star: the input devices'
+sources, C1 and the quad's shields and capacitors reach the vss_rf pins on
+their own straps, and the pin is drawn at both bottom corners. Every LO phase
+runs between vss tracks, and the four phases' extracted loads lie within
+0.36 fF of each other (29.8 to 30.1 fF, `tclsh scripts/coupling.tcl`). The
+input stage's tails carry equal DC current at every corner, because M3 is
+cascoded by M4 on M1's gate and so works at M2's drain voltage
+(doc/operating_points.rst).
 
 Two circuit faults are planted in copies by signoff/figlo.toml and both are
 caught: a PMOS gate resistor in figlo_lobuf returned to the buffer's output
@@ -79,12 +94,15 @@ fails the loop margin (25.3 deg at ff_cold), and the IF amplifier's
 degeneration drawn with width and length swapped takes the gain at tt to
 -8.63 dB, which the model bench carries into the model's gain (-8.635 dB,
 doc/design_review.rst, planted circuit faults). signoff/figlo.toml ends
-SIGNOFF PASS. signoff/pending lists only the plan's budgets that are missed:
-the LO gate low time, edges, amplitude, second harmonic and quadrature, the
-tank's resonance on the extracted core, the tails' reverse path and the gain
-at one corner crossing. No row of the specification is among them.
-doc/design_review.rst gives the runs behind them, and doc/crossings.rst the
-benches at the corner crossings.
+SIGNOFF PASS, and signoff/figlo_mismatch.toml ends SIGNOFF OPEN on its one
+unmet row, the project's IIP2. signoff/pending lists that row and the plan's
+budgets that are missed, each with its best figure: the break-before-make
+gap at the switches' conduction level, the LO edges, amplitude, second
+harmonic and quadrature, the tank's resonance, the extracted gain against the
+schematic, the gain at one corner crossing and the CPU time of the IIP2 run.
+No row of the locked specification is among them. doc/design_review.rst gives
+the runs behind them, and doc/crossings.rst the benches at the corner
+crossings and with one supply pin 60 mV low.
 
 ## The model
 
@@ -177,19 +195,27 @@ LO phase to the input stage's sensitive nets, the tails and the mix nets.
 | if_p, if_n | output | differential IF, DC-coupled, for 5 kohm and 0.5 pF on each side |
 | ib_rf, ib_lo | input | 100 uA each from the supply into a diode-connected NMOS |
 | ib_if | input | 50 uA from the supply into a diode-connected NMOS |
-| vdd_rf | supply | input stage, tank and quad, 1.08 to 1.32 V |
+| vdd_rf | supply | input stage, tank and quad, 1.08 to 1.32 V, from one rail with vdd_lo and vdd_if or within 60 mV of them |
 | vdd_lo | supply | LO splitter and buffers |
 | vdd_if | supply | IF amplifier |
-| vss_rf | ground | input stage and quad; ties the substrate under the drawn core |
+| vss_rf | ground | input stage and quad, one pad at each bottom corner of the core, each bonded; ties the substrate through p+ rings |
 | vss_lo | ground | LO splitter, polyphase and buffers |
 | vss_if | ground | IF amplifier |
 
 The supply and ground pins are separate for each section, so that each
 section's current can be measured and the LO port's return current stays off
-the input stage's ground. Join the grounds off chip: with 0.5 nH on each pin
-the isolation holds 49.8 dB or more with the grounds split, and falls to
-22.7 dB with one bond shared (sim/channel/iso_ground.sp, doc/design_review.rst,
-L1).
+the input stage's ground. Join the grounds off chip. With 0.5 nH and 0.1 ohm
+on each bond, grounds split and both vss_rf pads bonded, the isolation holds
+55.8 dB or more at 2.6 GHz and 52.2 dB or more at 5.2 GHz at tt and ff_cold;
+with one vss_rf bond it falls to 43.5 dB at 5.2 GHz at ff_cold
+(sim/channel/iso_ground.sp, extracted core, doc/design_review.rst, R3-4).
+
+The sections are not independent in DC. The IF pair's gates sit at the
+tails, which the tank ties to vdd_rf, and the switches' gates swing to
+vdd_lo. Feed the three supply pins from one rail, or from regulators that
+stay within 60 mV of each other: with any one pin 60 mV under the other two
+at ss_hot and ff_cold, every row that conv measures still holds
+(doc/crossings.rst).
 
 ## Files
 
