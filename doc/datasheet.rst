@@ -34,34 +34,38 @@ Performance
 
 Each figure comes from ``signoff run signoff/figlo.toml`` with figlo_rfcore
 extracted and the LO path and IF amplifier as schematics, except the IIP3,
-which is the stretch row on the schematic (``make iip3``, doc/iip3.rst). The
+which is the stretch row on the schematic (``make iip3``, doc/iip3.rst), and
+the rows over mismatch and the IIP2, which ``signoff run
+signoff/figlo_mismatch.toml`` judges on the schematic over 10 seeds at tt. The
 gain is the differential IF voltage over the RF port voltage, and a power in
 dBm is the power available from the 50 ohm source.
 
 ============================================  ============  ======================  ==================  ============
 Parameter                                     Typical (tt)  Worst corner            Limit               Bench
 ============================================  ============  ======================  ==================  ============
-Conversion gain                               13.65 dB      13.57 dB (ss_hot)       at least 6 dB       conv
-Gain at 2 LO over the LO plus IF response     60.0 dB       53.1 dB (ff_cold)       at least 25 dB      conv
-LO-to-RF isolation at 2.6 GHz                 102.2 dB      96.6 dB (ff_cold)       at least 40 dB      iso
-LO-to-RF isolation at 5.2 GHz                 77.6 dB       67.7 dB (ss_cold)       at least 40 dB      iso
-Isolation at 2.6 GHz, worst of 10 seeds       81.8 dB                               at least 40 dB      iso, tt
-Isolation at 5.2 GHz, worst of 10 seeds       72.1 dB                               at least 40 dB      iso, tt
-IF offset, mean and 3 sigma of 10 seeds       -6.7/+8.4 mV                          within 25 mV        iso, tt
-S11 at 5.25 GHz                               -12.53 dB     -12.10 dB (ss_hot)      at most -10 dB      conv
-Gain change at -22 dBm                        -0.12 dB      -0.19 dB (ss_hot)       within 1 dB         conv
-IIP3, tones at 5.25 and 5.26 GHz              -5.48 dBm                             at least -12 dBm    iip3 (stretch)
-Supply power with bench bias                  18.72 mW                              at most 20 mW       conv, tt
+Conversion gain                               13.61 dB      13.61 dB (tt)           at least 6 dB       conv
+Gain at 2 LO over the LO plus IF response     59.8 dB       51.7 dB (ff_cold)       at least 25 dB      conv
+LO-to-RF isolation at 2.6 GHz                 103.3 dB      96.8 dB (ff_cold)       at least 40 dB      iso
+LO-to-RF isolation at 5.2 GHz                 79.2 dB       69.5 dB (ss_cold)       at least 40 dB      iso
+Isolation at 2.6 GHz, worst of 10 seeds       83.6 dB                               at least 40 dB      iso, tt
+Isolation at 5.2 GHz, worst of 10 seeds       70.9 dB                               at least 40 dB      iso, tt
+IF offset, mean and 3 sigma of 10 seeds       -14.3/+17.4                           within 25 mV        iso, tt
+S11 at 5.25 GHz                               -12.94 dB     -12.72 dB (ss_hot)      at most -10 dB      conv
+Gain change at -22 dBm                        -0.13 dB      -0.20 dB (ss_hot)       within 1 dB         conv
+IIP3, tones at 5.25 and 5.26 GHz              -5.62 dBm                             at least -12 dBm    iip3 (stretch)
+Supply power with bench bias                  18.25 mW                              at most 20 mW       conv, tt
 LO buffer loop phase margin                   80.8 deg      80.1 deg (ff_cold)      at least 45 deg     stab
-Start-up after a 10 ns supply ramp            16.1 ns       42.7 ns (ss_cold)       at most 100 ns      startup
+Start-up after a 10 ns supply ramp            16.1 ns       42.3 ns (ss_cold)       at most 100 ns      startup
 Model gain less the transistors' gain         -0.004 dB     -0.008 dB (ss_cold)     within 0.5 dB       model
 ============================================  ============  ======================  ==================  ============
 
-The IIP3 on the extracted core at tt is -5.58 dBm (iip3 bench in the same
-run). The input-referred 1 dB compression point is about -14.4 dBm at tt
+The input-referred 1 dB compression point is about -14.4 dBm at tt
 (channel transients on the extracted core, doc/model_sweeps.rst). Supply
-currents at tt with the LO on (conv): input stage and core 2.53 mA, LO path
-11.64 mA, IF amplifier 1.44 mA, plus the 250 uA of bias.
+currents at tt with the LO on (conv, extracted core): input stage and core
+2.18 mA, LO path 11.59 mA, IF amplifier 1.44 mA, bias included. The
+two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is +24.97 dBm for
+the worst of 10 seeds (iip2, tt, schematic), under the project's +30 dBm
+(doc/iip2.rst).
 
 Pins
 ----
@@ -95,10 +99,12 @@ filter's input must accept that common mode.
 
 The RF is converted with the LO at half its frequency: an input at
 2 fLO + fIF appears at fIF. Keep the LO at (fRF - fIF) / 2 as you tune the
-channel. The LO buffers drive the quad's gates rail to rail, each gate low
-for 44.9 to 49.4% of the LO period depending on the corner, so the switch
-paths break before they make. The four phases are 90 degrees apart within
-4.1 degrees at tt (startup bench).
+channel. The LO buffers drive the quad's gates rail to rail, and each gate lies below
+the switches' conduction level for 45.2 to 52.5% of the LO period depending
+on the corner (conv, extracted core). Complementary gates overlap below that
+level by up to 10.5 ps at tt, ss_hot and ff_cold, and leave a 10.4 ps gap at
+ss_cold, which is why the gain is highest there. The four phases are 90 degrees apart within
+3.4 degrees at tt and 6.8 degrees at ss_cold (startup bench).
 
 .. image:: plots/lo_gates_tt.png
 
@@ -120,7 +126,9 @@ core as points (doc/model_sweeps.rst):
 Return each section to its own ground pin (vss_rf, vss_lo, vss_if) and join
 them off chip. The LO port returns 6.3 mA peak through the splitter, and a
 bond shared by the LO and RF sections drops the isolation to about 23 dB
-(sim/channel/iso_ground.sp, doc/design_review.rst, L1).
+(sim/channel/iso_ground.sp, doc/design_review.rst, L1). Bond both vss_rf
+pads: with one vss_rf bond the isolation at 5.2 GHz falls to 43.5 dB at
+ff_cold (R3-4).
 
 Real-number model
 -----------------
