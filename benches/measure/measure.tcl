@@ -104,14 +104,19 @@ proc measure::iso {dir} {
     say ripple_dm_mv [expr {[wave::magnitude [wave::phasor $time $differential [expr {2 * $lo}]]] * 1e3}]
 }
 
+# open-circuit amplitudes of the two source tones, and a peak amplitude's available power from 50 ohm
+proc measure::tone_amplitudes {time source low high} {
+    lmap f [list $low $high] {wave::magnitude [wave::phasor $time $source $f]}
+}
+
+proc measure::available_dbm {amplitude} {
+    expr {10.0 * log10($amplitude * $amplitude / (8.0 * 50.0) / 1e-3)}
+}
+
 # third-order intercept from two tones, the worse of the two products
 proc measure::intercept {time source out low high lo} {
-    set tones {}
-    foreach f [list $low $high] {
-        lappend tones [wave::magnitude [wave::phasor $time $source $f]]
-    }
-    set available [expr {max([lindex $tones 0], [lindex $tones 1])}]
-    set pin [expr {10.0 * log10($available * $available / (8.0 * 50.0) / 1e-3)}]
+    set tones [tone_amplitudes $time $source $low $high]
+    set pin [available_dbm [tcl::mathfunc::max {*}$tones]]
     set if_low [expr {$low - 2 * $lo}]
     set if_high [expr {$high - 2 * $lo}]
     set spacing [expr {$if_high - $if_low}]
@@ -136,12 +141,8 @@ proc measure::iip3 {dir} {
 # two tones' available powers, since the product grows with the product of the
 # two tone amplitudes.
 proc measure::second_order {time source out single_time single_out low high lo} {
-    set tones {}
-    foreach f [list $low $high] {
-        lappend tones [wave::magnitude [wave::phasor $time $source $f]]
-    }
-    set available [expr {sqrt([lindex $tones 0] * [lindex $tones 1])}]
-    set pin [expr {10.0 * log10($available * $available / (8.0 * 50.0) / 1e-3)}]
+    set tones [tone_amplitudes $time $source $low $high]
+    set pin [available_dbm [expr {sqrt([lindex $tones 0] * [lindex $tones 1])}]]
 
     # wanted outputs and the product at the tone spacing
     set if_low [expr {$low - 2 * $lo}]
