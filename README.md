@@ -139,9 +139,10 @@ One conversion run at ss_cold on the extracted core (three 40 ns transients of
 the whole channel) takes 4 min 16 s of CPU, against 84 s with the core as a
 schematic. The model bench runs its block decks side by side and takes
 5 min 49 s of wall time and 16.4 CPU minutes at tt. In the last `bash .ci/run`
-in a fresh clone, the rows of signoff/figlo.toml took 17 min 41 s and its two
-faults 4 min 5 s, and the whole of CI took 23 min 54 s of wall time on this
-8-core machine (142.1 CPU minutes), with 106 project tests passed.
+in a fresh clone with an empty HOME, `make test` took 16 min 40 s of wall
+time on this 8-core machine, with 139 project tests passed. The same `make
+test` in the work tree took 14 min 53 s and 80.3 CPU minutes. The 10-seed
+IIP2 run takes 18.0 CPU minutes and 3 min 38 s of wall time on the schematic.
 
 ## Running it
 
