@@ -19,7 +19,7 @@ xbuf90 ph90 lo90 vdd 0 figlo_lobuf
 xbuf180 ph180 lo180 vdd 0 figlo_lobuf
 xbuf270 ph270 lo270 vdd 0 figlo_lobuf
 
-* drawn core as the gate load, tails held at vdd, RF port terminated
+* drawn core as the gate load, tails held at vdd_rf, RF port terminated
 ibrf vdd_rf ib_rf pwl(0 0 10n 100u)
 rrf rf_in 0 50
 xrfcore rf_in lo0 lo90 lo180 lo270 mix_p mix_n vdd_rf vdd_rf ib_rf vdd_rf 0 figlo_rfcore

@@ -210,10 +210,11 @@ if {[info exists argv0] && [file tail $argv0] eq "coupling.tcl"} {
         }
         puts ""
         puts [format "%-6s %9s %9s %9s" phase to_vss to_vdd load]
-        foreach supply [coupling::supplies $pairs] load [coupling::loads $pairs] {
+        set loads [coupling::loads $pairs]
+        foreach supply [coupling::supplies $pairs] load $loads {
             puts [format "%-6s %9.3f %9.3f %9.3f" {*}$supply [lindex $load 1]]
         }
-        puts [format "load spread between phases = %.3f fF" [coupling::spread [coupling::loads $pairs]]]
+        puts [format "load spread between phases = %.3f fF" [coupling::spread $loads]]
 
         # Print the differential 2 fLO drive and the per-net sums
         puts ""
