@@ -41,12 +41,27 @@ let if_diff = v(if_p) - v(if_n)
 let source_v = v(rf_mid)
 wrdata iip2_two.txt if_diff source_v
 
-* lower tone alone for the floor at 10 MHz
+* each tone alone, then the LO alone, over the same window
 alterparam atone_high=0
 reset
 tran 5p 130n 30n 5p
 linearize
 let if_diff = v(if_p) - v(if_n)
-wrdata iip2_one.txt if_diff
+wrdata iip2_low.txt if_diff
+
+alterparam atone=0
+alterparam atone_high=20m
+reset
+tran 5p 130n 30n 5p
+linearize
+let if_diff = v(if_p) - v(if_n)
+wrdata iip2_high.txt if_diff
+
+alterparam atone_high=0
+reset
+tran 5p 130n 30n 5p
+linearize
+let if_diff = v(if_p) - v(if_n)
+wrdata iip2_lo.txt if_diff
 .endc
 .end

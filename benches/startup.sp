@@ -3,13 +3,15 @@ LO path start-up from a supply ramp
 * supply skew: the LO path or the core may sit below the bench supply
 .param skew_rf=0 skew_lo=0
 
-* supply and bias ramp together over 10 ns
-vramp vdd 0 pwl(0 0 10n {vdd - skew_lo})
-vramp_rf vdd_rf 0 pwl(0 0 10n {vdd - skew_rf})
-ibias vdd ib_lo pwl(0 0 10n 100u)
+* supply and bias ramp together over 10 ns, from start_fraction of their final value
+.param start_fraction=0
+vramp vdd 0 pwl(0 {start_fraction * (vdd - skew_lo)} 10n {vdd - skew_lo})
+vramp_rf vdd_rf 0 pwl(0 {start_fraction * (vdd - skew_rf)} 10n {vdd - skew_rf})
+ibias vdd ib_lo pwl(0 {start_fraction * 100u} 10n 100u)
 
-* LO source, 0 dBm available from 50 ohm
-vlo src 0 dc 0 sin(0 0.6325 2.6e9)
+* LO source, 0 dBm available from 50 ohm, starting at lo_start
+.param alo=0.6325 lo_start=0
+vlo src 0 dc 0 sin(0 {alo} 2.6e9 {lo_start})
 rsrc src lo_in 50
 
 xsplit lo_in lo_p lo_n ib_lo vdd 0 figlo_losplit
@@ -48,21 +50,72 @@ xcond cond_d cond_g cond_s cond_s sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(lo0) v(lo90) v(lo180) v(lo270) vcond_ds#branch
+save v(vdd) v(src) v(lo0) v(lo90) v(lo180) v(lo270) vcond_ds#branch
 
 * sweep the switch gate
 dc vcond_g 0 1.4 2m
 let drain_i = -vcond_ds#branch
 wrdata conduction.txt drain_i
 
-* supply ramp
+* supply ramp with the LO on
 tran 2.5p 60n 0 2.5p
+linearize
+let supply = v(vdd)
+let lo_src = v(src)
+let lo0 = v(lo0)
+let lo90 = v(lo90)
+let lo180 = v(lo180)
+let lo270 = v(lo270)
+wrdata startup.txt supply lo_src lo0 lo90 lo180 lo270
+
+* LO starting 15 ns after the supply ramp
+alterparam lo_start=25n
+reset
+tran 2.5p 85n 0 2.5p
+linearize
+let supply = v(vdd)
+let lo_src = v(src)
+let lo0 = v(lo0)
+let lo90 = v(lo90)
+let lo180 = v(lo180)
+let lo270 = v(lo270)
+wrdata startup_late.txt supply lo_src lo0 lo90 lo180 lo270
+
+* LO 3 dB weak and strong, then vdd_lo 60 mV low, each from the settled supply
+alterparam lo_start=0
+alterparam start_fraction=1
+alterparam alo=0.4478
+reset
+tran 2.5p 30n 0 2.5p
 linearize
 let supply = v(vdd)
 let lo0 = v(lo0)
 let lo90 = v(lo90)
 let lo180 = v(lo180)
 let lo270 = v(lo270)
-wrdata startup.txt supply lo0 lo90 lo180 lo270
+wrdata startup_weak.txt supply lo0 lo90 lo180 lo270
+
+alterparam alo=0.8934
+reset
+tran 2.5p 30n 0 2.5p
+linearize
+let supply = v(vdd)
+let lo0 = v(lo0)
+let lo90 = v(lo90)
+let lo180 = v(lo180)
+let lo270 = v(lo270)
+wrdata startup_strong.txt supply lo0 lo90 lo180 lo270
+
+alterparam alo=0.6325
+alterparam skew_lo=0.06
+reset
+tran 2.5p 30n 0 2.5p
+linearize
+let supply = v(vdd)
+let lo0 = v(lo0)
+let lo90 = v(lo90)
+let lo180 = v(lo180)
+let lo270 = v(lo270)
+wrdata startup_skew.txt supply lo0 lo90 lo180 lo270
 .endc
 .end

@@ -206,36 +206,135 @@ test gap-shifted {lo180 falling 5 ps late widens one commutation and narrows the
     list [near [dict get $figures gap_lo0_lo180_ps] 6.538 0.05] [near [dict get $figures gap_lo90_lo270_ps] 11.538 0.05]
 } -result {1 1}
 
+test quadrature-late {lo90 falling 5 ps late is 4.68 degrees off quadrature} -body {
+    lassign [gates {0.47 0.47 0.47 0.47} [list 0 [expr {5e-12 / $period}] 0 0]] time table
+    near [measure::quadrature $time $table] 4.68 0.01
+} -result 1
+
+test quadrature-early {lo270 falling 2 ps early is 1.87 degrees off quadrature} -body {
+    lassign [gates {0.47 0.47 0.47 0.47} [list 0 0 0 [expr {-2e-12 / $period}]]] time table
+    near [measure::quadrature $time $table] 1.872 0.01
+} -result 1
+
 test gap-level-never-crossed {a level under every gate's low fails} -body {
     conduction_case {0.47 0.47 0.47 0.47} {0 0 0 0} -0.1
 } -returnCodes error -match glob -result {no commutation*}
 
-test startup-conduction {startup prints the gaps of 48% and 46% gates at the swept level} -body {
-    set dir [makeDirectory startup_conduction $work]
-    set columns [dict create supply {1.2}]
-    foreach phase {lo0 lo90 lo180 lo270} quarter {0 1 2 3} low {0.48 0.46 0.48 0.46} {
-        dict set columns $phase "\[gate \$t [expr {$quarter * $period / 4}] [expr {$low * $period}]\]"
+# one gate whose low time steps from early to low at ts
+proc gate_step {t fall low ts {early 0.3}} {
+    gate $t $fall [expr {($t < $ts ? $early : $low) * $::period}]
+}
+
+# the five startup tables: ramp and late LO runs whose gates settle at the
+# given instants, then the weak, strong and skew runs at their own low times
+proc startup_tables {dir lows settles {late_start 5e-9} {cases {weak 0.44 strong 0.42 skew 0.43}}} {
+    set step 2.5e-12
+    foreach {run span lo_on} [list startup 30e-9 0.0 startup_late 30e-9 $late_start] {
+        set out [open [file join $dir $run.txt] w]
+        puts $out "time supply lo_src lo0 lo90 lo180 lo270"
+        for {set i 0} {$i <= round($span / $step)} {incr i} {
+            set t [expr {$i * $step}]
+            set source [expr {$t < $lo_on ? 0.0 : 0.6 * sin(2 * $::pi * 2.6e9 * ($t - $lo_on))}]
+            set row [format "%.10e 1.2 %.10e" $t $source]
+            foreach quarter {0 1 2 3} low $lows settle $settles {
+                append row " " [format %.10e [gate_step $t [expr {$quarter * $::period / 4}] $low [expr {$lo_on + $settle}]]]
+            }
+            puts $out $row
+        }
+        close $out
     }
-    table [file join $dir startup.txt] 2.5e-12 20e-9 $columns
-    file copy [file join $cases conduction_sweep.txt] [file join $dir conduction.txt]
+    foreach {run low} $cases {
+        set columns [dict create supply {1.2}]
+        foreach phase {lo0 lo90 lo180 lo270} quarter {0 1 2 3} {
+            dict set columns $phase "\[gate \$t [expr {$quarter * $::period / 4}] [expr {$low * $::period}]\]"
+        }
+        table [file join $dir startup_$run.txt] $step 12e-9 $columns
+    }
+    file copy -force [file join $::cases conduction_sweep.txt] [file join $dir conduction.txt]
+}
+
+proc startup_figures {dir} {
     set output [exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] startup $dir]
+    set figures [dict create]
     foreach line [split $output \n] {
         lassign [split $line =] name value
-        set figure([string trim $name]) [string trim $value]
+        dict set figures [string trim $name] [string trim $value]
     }
-    list [near $figure(conduction_v) 0.6 5e-4] [near $figure(gap_lo0_lo180_ps) 7.692 0.05] \
-        [near $figure(gap_lo90_lo270_ps) 15.385 0.05] [near $figure(gap_ps) 7.692 0.05] \
-        [near $figure(conduction_lo90_pct) 46.0 0.05] [near $figure(conduction_diff_pct) 0 0.05]
-} -result {1 1 1 1 1 1}
+    return $figures
+}
+
+test below-between {a 47% gate spends 47% of any whole period below its level} -body {
+    lassign [gates {0.47 0.47 0.47 0.47}] time table
+    set lo90 [dict get $table lo90]
+    set begin [expr {20e-9 + 0.123 * $period}]
+    list [near [measure::below_between $time $lo90 0.6 $begin [expr {$begin + $period}]] [expr {0.47 * $period}] 1e-15] \
+        [near [measure::below_between $time $lo90 0.6 $begin [expr {$begin + 3 * $period}]] [expr {1.41 * $period}] 1e-15]
+} -result {1 1}
+
+test startup-conduction {startup prints the gaps of 48% and 46% gates at the swept level} -body {
+    set dir [makeDirectory startup_conduction $work]
+    startup_tables $dir {0.48 0.46 0.48 0.46} {5e-9 5e-9 5e-9 5e-9}
+    set figures [startup_figures $dir]
+    list [near [dict get $figures conduction_v] 0.6 5e-4] [near [dict get $figures gap_lo0_lo180_ps] 7.692 0.05] \
+        [near [dict get $figures gap_lo90_lo270_ps] 15.385 0.05] [near [dict get $figures gap_ps] 7.692 0.05] \
+        [near [dict get $figures conduction_lo90_pct] 46.0 0.05] [near [dict get $figures conduction_diff_pct] 0 0.05] \
+        [near [dict get $figures conduction_min_pct] 46.0 0.05] [near [dict get $figures conduction_max_pct] 48.0 0.05]
+} -result {1 1 1 1 1 1 1 1}
+
+test startup-settle-late-phase {the phase that settles last sets the settling time, lo90 last} -body {
+    set dir [makeDirectory startup_settle_lo90 $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {8e-9 12e-9 8e-9 8e-9}
+    set figures [startup_figures $dir]
+    list [near [dict get $figures settle_ramp_ns] 12.0 0.4] [near [dict get $figures settle_late_ns] 12.0 0.4]
+} -result {1 1}
+
+test startup-settle-first-phase {the phase that settles last sets the settling time, lo0 last} -body {
+    set dir [makeDirectory startup_settle_lo0 $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {12e-9 8e-9 8e-9 6e-9}
+    set figures [startup_figures $dir]
+    list [near [dict get $figures settle_ramp_ns] 12.0 0.4] [near [dict get $figures settle_late_ns] 12.0 0.4]
+} -result {1 1}
+
+test startup-settle-from-lo {a late LO's settling counts from the LO's start} -body {
+    set dir [makeDirectory startup_settle_start $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {3e-9 3e-9 3e-9 3e-9} 12e-9
+    set figures [startup_figures $dir]
+    list [near [dict get $figures settle_ramp_ns] 3.0 0.4] [near [dict get $figures settle_late_ns] 3.0 0.4]
+} -result {1 1}
+
+test startup-cases {the weak, strong and skew runs print their own low times and gaps} -body {
+    set dir [makeDirectory startup_cases $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {3e-9 3e-9 3e-9 3e-9} 5e-9 {weak 0.44 strong 0.42 skew 0.40}
+    set figures [startup_figures $dir]
+    list [near [dict get $figures weak_conduction_min_pct] 44.0 0.05] [near [dict get $figures strong_conduction_max_pct] 42.0 0.05] \
+        [near [dict get $figures skew_gap_ps] 38.46 0.05] [near [dict get $figures weak_gap_ps] 23.08 0.05] \
+        [near [dict get $figures skew_quadrature_error_deg] 0 0.05]
+} -result {1 1 1 1 1}
+
+test startup-unsettled {gates still moving in the last period fail} -body {
+    set dir [makeDirectory startup_unsettled $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {3e-9 29.8e-9 3e-9 3e-9}
+    startup_figures $dir
+} -returnCodes error -match glob -result {*last period*}
+
+test startup-missing-case {a missing skew run fails} -body {
+    set dir [makeDirectory startup_missing_case $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {3e-9 3e-9 3e-9 3e-9}
+    file delete [file join $dir startup_skew.txt]
+    startup_figures $dir
+} -returnCodes error -match glob -result {*no waveform file*startup_skew.txt*}
+
+test startup-no-lo {a late run without an LO fails} -body {
+    set dir [makeDirectory startup_no_lo $work]
+    startup_tables $dir {0.47 0.47 0.47 0.47} {3e-9 3e-9 3e-9 3e-9} 40e-9
+    startup_figures $dir
+} -returnCodes error -match glob -result {*no LO at the source*}
 
 test startup-no-sweep {startup without the switch sweep fails} -body {
     set dir [makeDirectory startup_no_sweep $work]
-    set columns [dict create supply {1.2}]
-    foreach phase {lo0 lo90 lo180 lo270} quarter {0 1 2 3} {
-        dict set columns $phase "\[gate \$t [expr {$quarter * $period / 4}] [expr {0.47 * $period}]\]"
-    }
-    table [file join $dir startup.txt] 2.5e-12 20e-9 $columns
-    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] startup $dir
+    startup_tables $dir {0.47 0.47 0.47 0.47} {3e-9 3e-9 3e-9 3e-9}
+    file delete [file join $dir conduction.txt]
+    startup_figures $dir
 } -returnCodes error -match glob -result {*no waveform file*conduction.txt*}
 
 # conv tables: IF 20 mV peak for 5 mV port, port current of a 100 ohm load
@@ -270,8 +369,9 @@ test conv-figures {gain, match, power, rejection and compression from known tabl
     list [near $figure(gain_db) 12.0412 1e-3] [near $figure(s11_db) -9.5424 1e-3] \
         [near $figure(power_mw) 14.4 1e-6] [near $figure(lo_ma) 8.0 1e-6] \
         [near $figure(rejection_db) 26.0206 1e-3] [near $figure(gain_change_db) -0.9151 1e-3] \
-        [near $figure(cin_ff) 0 1e-6] [near $figure(conduction_v) 0.6 5e-4] [near $figure(gap_ps) 11.538 0.05]
-} -result {1 1 1 1 1 1 1 1 1}
+        [near $figure(cin_ff) 0 1e-6] [near $figure(conduction_v) 0.6 5e-4] [near $figure(gap_ps) 11.538 0.05] \
+        [near $figure(quadrature_error_deg) 0 1e-3]
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test conv-missing {a missing run fails the bench} -body {
     set dir [makeDirectory conv_missing $work]
@@ -346,29 +446,45 @@ test iip3-worst-high {the larger product sets the intercept, upper side} -body {
     near [iip3_case 0.0005 0.001] -10.0 1e-3
 } -result 1
 
-# two tones of -30 dBm available over a 100 ns window: IF tones of 0.1 V at
-# 50 and 60 MHz, a product at 10 MHz, and the one-tone run's own 10 MHz bin
-proc iip2_tables {dir product floor {single 0.1}} {
+# four runs of the channel over a 100 ns window, as benches/iip2.sp writes
+# them: IF tones of 0.1 V at 50 and 60 MHz, a product at 10 MHz in the
+# two-tone run only, a 10 MHz term common to every run, each tone's own 10 MHz
+# spread in the runs that carry that tone, and residuals at 20 and 30 MHz
+proc iip2_tables {dir product args} {
+    set options [dict merge {common 5e-6 spread_low 3e-6 spread_high 7e-6 residual_20 0.0 residual_30 1e-6 single 0.1} $args]
+    dict with options {}
     set a [expr {sqrt(8 * 50 * 1e-3 * 1e-3)}]
-    set two [open [file join $dir iip2_two.txt] w]
-    set one [open [file join $dir iip2_one.txt] w]
-    puts $two "time if_diff source_v"
-    puts $one "time if_diff"
+    foreach key {two low high lo} {
+        set file($key) [open [file join $dir iip2_$key.txt] w]
+        puts $file($key) [expr {$key eq "two" ? "time if_diff source_v" : "time if_diff"}]
+    }
     for {set i 0} {$i <= 40000} {incr i} {
         set t [expr {20e-9 + $i * 2.5e-12}]
-        set wanted [expr {0.1 * cos(2 * $::pi * 50e6 * $t) + 0.1 * cos(2 * $::pi * 60e6 * $t + 1.0)}]
+        set shared [expr {$common * cos(2 * $::pi * 10e6 * $t + 0.3) + 0.002}]
+        set low [expr {$spread_low * cos(2 * $::pi * 10e6 * $t + 1.1)}]
+        set high [expr {$spread_high * cos(2 * $::pi * 10e6 * $t + 2.0)}]
+        set tone_low [expr {0.1 * cos(2 * $::pi * 50e6 * $t)}]
+        set tone_high [expr {0.1 * cos(2 * $::pi * 60e6 * $t + 1.0)}]
+        set residual [expr {$residual_20 * cos(2 * $::pi * 20e6 * $t + 0.7) + $residual_30 * cos(2 * $::pi * 30e6 * $t)}]
         set source [expr {$a * cos(2 * $::pi * 5.25e9 * $t) + $a * cos(2 * $::pi * 5.26e9 * $t)}]
-        puts $two [format "%.10e %.10e %.10e" $t [expr {$wanted + $product * sin(2 * $::pi * 10e6 * $t) + 0.002}] $source]
-        puts $one [format "%.10e %.10e" $t [expr {$single * cos(2 * $::pi * 50e6 * $t) + $floor * cos(2 * $::pi * 10e6 * $t) + 0.002}]]
+        set two [expr {$tone_low + $tone_high + $product * sin(2 * $::pi * 10e6 * $t) + $shared + $low + $high + $residual}]
+        puts $file(two) [format "%.10e %.10e %.10e" $t $two $source]
+        puts $file(low) [format "%.10e %.10e" $t [expr {$single / 0.1 * $tone_low + $shared + $low}]]
+        puts $file(high) [format "%.10e %.10e" $t [expr {$single / 0.1 * $tone_high + $shared + $high}]]
+        puts $file(lo) [format "%.10e %.10e" $t $shared]
     }
-    close $two
-    close $one
+    foreach key {two low high lo} {
+        close $file($key)
+    }
+}
+
+proc iip2_run {dir} {
+    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iip2 $dir
 }
 
 proc iip2_figures {dir} {
-    set output [exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iip2 $dir]
     set figures [dict create]
-    foreach line [split $output \n] {
+    foreach line [split [iip2_run $dir] \n] {
         lassign [split $line =] name value
         dict set figures [string trim $name] [string trim $value]
     }
@@ -377,45 +493,91 @@ proc iip2_figures {dir} {
 
 test iip2-known {a product 60 dB under 0.1 V tones at -30 dBm gives +30 dBm} -body {
     set dir [makeDirectory iip2_known $work]
-    iip2_tables $dir 100e-6 10e-6
+    iip2_tables $dir 100e-6
     set figures [iip2_figures $dir]
-    list [near [dict get $figures iip2_dbm] 30.0 0.1] [near [dict get $figures pin_dbm] -30.0 0.01] \
-        [near [dict get $figures product_uv] 100.0 0.1] [near [dict get $figures floor_uv] 10.0 0.1] \
+    list [near [dict get $figures iip2_dbm] 30.0 0.01] [near [dict get $figures pin_dbm] -30.0 0.01] \
+        [near [dict get $figures product_uv] 100.0 0.01] [near [dict get $figures floor_uv] 1.0 0.001] \
         [near [dict get $figures wanted_high_mv] 100.0 0.01]
 } -result {1 1 1 1 1}
 
 test iip2-double-product {twice the product lowers the intercept by 6 dB} -body {
     set dir [makeDirectory iip2_double $work]
-    iip2_tables $dir 200e-6 10e-6
-    near [dict get [iip2_figures $dir] iip2_dbm] 23.98 0.1
+    iip2_tables $dir 200e-6
+    near [dict get [iip2_figures $dir] iip2_dbm] 23.98 0.01
+} -result 1
+
+test iip2-common-term {a term common to every run and each tone's spread cancel} -body {
+    set dir [makeDirectory iip2_common $work]
+    iip2_tables $dir 20e-6 common 80e-6 spread_low 40e-6 spread_high 25e-6
+    near [dict get [iip2_figures $dir] product_uv] 20.0 0.001
+} -result 1
+
+test iip2-floor-low {the larger residual sets the floor, at twice the spacing} -body {
+    set dir [makeDirectory iip2_floor_low $work]
+    iip2_tables $dir 100e-6 residual_20 3e-6 residual_30 2e-6
+    near [dict get [iip2_figures $dir] floor_uv] 3.0 0.001
+} -result 1
+
+test iip2-floor-high {the larger residual sets the floor, at three times the spacing} -body {
+    set dir [makeDirectory iip2_floor_high $work]
+    iip2_tables $dir 100e-6 residual_20 2e-6 residual_30 3e-6
+    near [dict get [iip2_figures $dir] floor_uv] 3.0 0.001
 } -result 1
 
 test iip2-floor {a floor only 5 dB under the product refuses the figure} -body {
     set dir [makeDirectory iip2_floor $work]
-    iip2_tables $dir 100e-6 [expr {100e-6 * pow(10, -5.0 / 20)}]
-    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iip2 $dir} output]
+    iip2_tables $dir 100e-6 residual_30 [expr {100e-6 * pow(10, -5.0 / 20)}]
+    set status [catch {iip2_run $dir} output]
     list $status [string match {*leaves 5.00 dB, under the 10 dB needed*} $output] [string match {*iip2_dbm*} $output]
 } -result {1 1 0}
 
 test iip2-no-single-tone {a one-tone run without its tone fails} -body {
     set dir [makeDirectory iip2_silent $work]
-    iip2_tables $dir 100e-6 1e-6 0.0
-    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iip2 $dir
-} -returnCodes error -match glob -result {*one-tone run gives*}
+    iip2_tables $dir 100e-6 single 0.0
+    iip2_run $dir
+} -returnCodes error -match glob -result {*low-tone run gives*}
 
-test iip2-missing {a missing one-tone table fails} -body {
+test iip2-swapped-tones {one-tone tables swapped fail} -body {
+    set dir [makeDirectory iip2_swapped $work]
+    iip2_tables $dir 100e-6
+    file rename [file join $dir iip2_low.txt] [file join $dir swap.txt]
+    file rename [file join $dir iip2_high.txt] [file join $dir iip2_low.txt]
+    file rename [file join $dir swap.txt] [file join $dir iip2_high.txt]
+    iip2_run $dir
+} -returnCodes error -match glob -result {*low-tone run gives*}
+
+test iip2-tone-as-lo {a one-tone table in place of the LO-only run fails} -body {
+    set dir [makeDirectory iip2_tone_as_lo $work]
+    iip2_tables $dir 100e-6
+    file copy -force [file join $dir iip2_low.txt] [file join $dir iip2_lo.txt]
+    iip2_run $dir
+} -returnCodes error -match glob -result {*LO-only run carries a wanted output*}
+
+test iip2-missing {a missing LO-only table fails} -body {
     set dir [makeDirectory iip2_missing $work]
-    iip2_tables $dir 100e-6 10e-6
-    file delete [file join $dir iip2_one.txt]
-    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iip2 $dir
+    iip2_tables $dir 100e-6
+    file delete [file join $dir iip2_lo.txt]
+    iip2_run $dir
 } -returnCodes error -match glob -result {*no waveform file*}
 
-test iip2-garbled {a garbled two-tone table fails} -body {
+test iip2-garbled {a garbled one-tone table fails} -body {
     set dir [makeDirectory iip2_garbled $work]
-    iip2_tables $dir 100e-6 10e-6
-    file copy -force [file join $cases garbled_number.txt] [file join $dir iip2_two.txt]
-    exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] iip2 $dir
+    iip2_tables $dir 100e-6
+    file copy -force [file join $cases garbled_number.txt] [file join $dir iip2_high.txt]
+    iip2_run $dir
 } -returnCodes error -match glob -result {*not a number*}
+
+test iip2-short-window {a one-tone run over another window fails} -body {
+    set dir [makeDirectory iip2_short $work]
+    iip2_tables $dir 100e-6
+    set in [open [file join $dir iip2_high.txt]]
+    set lines [lrange [split [string trim [read $in]] \n] 0 end-4000]
+    close $in
+    set out [open [file join $dir iip2_high.txt] w]
+    puts $out [join $lines \n]
+    close $out
+    iip2_run $dir
+} -returnCodes error -match glob -result {*window differs*}
 
 test cli-unknown {an unknown bench fails} -body {
     exec tclsh [file join [file dirname [info script]] .. benches measure measure.tcl] nobench $work

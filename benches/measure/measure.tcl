@@ -71,6 +71,7 @@ proc measure::conv {dir} {
     dict for {name value} [conduction $time $small $level] {
         say $name $value
     }
+    say quadrature_error_deg [quadrature $time $small]
 }
 
 proc measure::rfcore {dir} {
@@ -136,32 +137,71 @@ proc measure::iip3 {dir} {
     say iip3_dbm [intercept $time [wave::column $table source_v] [wave::column $table if_diff] 5.25e9 5.26e9 $lo]
 }
 
-# second-order intercept from two tones, against the one-tone run's floor
-# The two wanted outputs are combined as their geometric mean, and so are the
-# two tones' available powers, since the product grows with the product of the
-# two tone amplitudes.
-proc measure::second_order {time source out single_time single_out low high lo} {
-    set tones [tone_amplitudes $time $source $low $high]
+# second-order intercept from four runs: two tones, each tone alone, LO alone
+# The product is the two-tone run's complex phasor at the tone spacing less
+# each one-tone run's, plus the LO-only run's. Each tone's own spread into
+# that bin is linear in the tone and cancels, and so does what every run shares
+# (the LO path's and IF nodes' settling). The floor is the same combination at
+# twice and three times the spacing, where no product below fourth order falls.
+# runs is a dict of {time values} for keys two, low, high and lo.
+proc measure::second_order {runs source low high lo} {
+    foreach key {two low high lo} {
+        if {![dict exists $runs $key]} {
+            error "no $key run"
+        }
+        lassign [dict get $runs $key] time($key) out($key)
+    }
+    foreach key {low high lo} {
+        if {[llength $time($key)] != [llength $time(two)]
+                || abs([lindex $time($key) 0] - [lindex $time(two) 0]) > 1e-15
+                || abs([lindex $time($key) end] - [lindex $time(two) end]) > 1e-15} {
+            error "the $key run's window differs from the two-tone run's"
+        }
+    }
+    set tones [tone_amplitudes $time(two) $source $low $high]
     set pin [available_dbm [expr {sqrt([lindex $tones 0] * [lindex $tones 1])}]]
 
-    # wanted outputs and the product at the tone spacing
+    # wanted outputs of the two-tone run
     set if_low [expr {$low - 2 * $lo}]
     set if_high [expr {$high - 2 * $lo}]
     set spacing [expr {$high - $low}]
-    set wanted_low [wave::magnitude [wave::phasor $time $out $if_low]]
-    set wanted_high [wave::magnitude [wave::phasor $time $out $if_high]]
+    set wanted_low [wave::magnitude [wave::phasor $time(two) $out(two) $if_low]]
+    set wanted_high [wave::magnitude [wave::phasor $time(two) $out(two) $if_high]]
     set wanted [expr {sqrt($wanted_low * $wanted_high)}]
-    set product [wave::magnitude [wave::phasor $time $out $spacing]]
+
+    # each one-tone run carries its own tone and not the other
+    foreach {key own other} [list low $if_low $if_high high $if_high $if_low] {
+        set reference [expr {$own == $if_low ? $wanted_low : $wanted_high}]
+        set mine [wave::magnitude [wave::phasor $time($key) $out($key) $own]]
+        if {$mine <= 0.0 || abs([wave::db20 [expr {$mine / $reference}]]) > 1.0} {
+            error "$key-tone run gives [format %.4g $mine] V at [format %.4g $own] Hz against [format %.4g $reference] V with two tones"
+        }
+        set stray [wave::magnitude [wave::phasor $time($key) $out($key) $other]]
+        if {$stray > 0.01 * $reference} {
+            error "$key-tone run carries [format %.4g $stray] V at [format %.4g $other] Hz, the other tone's output"
+        }
+    }
+    foreach f [list $if_low $if_high] {
+        if {[wave::magnitude [wave::phasor $time(lo) $out(lo) $f]] > 0.01 * $wanted} {
+            error "LO-only run carries a wanted output at [format %.4g $f] Hz"
+        }
+    }
+
+    # four-run combination at the spacing and at the floor bins
+    set combined {}
+    foreach f [list $spacing [expr {2 * $spacing}] [expr {3 * $spacing}]] {
+        set sum {0.0 0.0}
+        foreach key {two low high lo} sign {1 -1 -1 1} {
+            lassign [wave::phasor $time($key) $out($key) $f] re im
+            set sum [list [expr {[lindex $sum 0] + $sign * $re}] [expr {[lindex $sum 1] + $sign * $im}]]
+        }
+        lappend combined [wave::magnitude $sum]
+    }
+    lassign $combined product floor_2 floor_3
     if {$product <= 0.0} {
         error "no product at [format %.4g $spacing] Hz"
     }
-
-    # the lower tone alone must give its output and little at the spacing
-    set single_wanted [wave::magnitude [wave::phasor $single_time $single_out $if_low]]
-    if {$single_wanted <= 0.0 || abs([wave::db20 [expr {$single_wanted / $wanted_low}]]) > 1.0} {
-        error "one-tone run gives [format %.4g $single_wanted] V at [format %.4g $if_low] Hz against [format %.4g $wanted_low] V with two tones"
-    }
-    set floor [wave::magnitude [wave::phasor $single_time $single_out $spacing]]
+    set floor [expr {max($floor_2, $floor_3)}]
     set margin [expr {$floor > 0.0 ? [wave::db20 [expr {$product / $floor}]] : "Inf"}]
     return [dict create pin_dbm $pin wanted_low_mv [expr {$wanted_low * 1e3}] wanted_high_mv [expr {$wanted_high * 1e3}] \
         product_uv [expr {$product * 1e6}] floor_uv [expr {$floor * 1e6}] floor_margin_db $margin \
@@ -170,20 +210,25 @@ proc measure::second_order {time source out single_time single_out low high lo} 
 
 proc measure::iip2 {dir} {
     variable lo
-    set two [wave::read [file join $dir iip2_two.txt]]
-    set one [wave::read [file join $dir iip2_one.txt]]
-    set figures [second_order [wave::column $two time] [wave::column $two source_v] [wave::column $two if_diff] \
-        [wave::column $one time] [wave::column $one if_diff] 5.25e9 5.26e9 $lo]
+    set runs [dict create]
+    foreach key {two low high lo} {
+        set table [wave::read [file join $dir iip2_$key.txt]]
+        dict set runs $key [list [wave::column $table time] [wave::column $table if_diff]]
+        if {$key eq "two"} {
+            set source [wave::column $table source_v]
+        }
+    }
+    set figures [second_order $runs $source 5.25e9 5.26e9 $lo]
     set intercept [dict get $figures iip2_dbm]
     dict unset figures iip2_dbm
     dict for {name value} $figures {
         say $name $value
     }
 
-    # refuse an intercept that the settling floor could have made
+    # refuse an intercept that the measure's own floor could have made
     set margin [dict get $figures floor_margin_db]
     if {$margin < 10.0} {
-        error [format "one-tone floor of %.4g uV against a product of %.4g uV leaves %.2f dB, under the 10 dB needed, so no intercept is given" \
+        error [format "floor of %.4g uV against a product of %.4g uV leaves %.2f dB, under the 10 dB needed, so no intercept is given" \
             [dict get $figures floor_uv] [dict get $figures product_uv] $margin]
     }
     say iip2_dbm $intercept
@@ -382,19 +427,9 @@ proc measure::crossings {time values level} {
 
 # share of the window that a gate spends below a level, in percent
 proc measure::below_share {time values level} {
-    set below 0.0
-    for {set i 1} {$i < [llength $values]} {incr i} {
-        set a [expr {[lindex $values [expr {$i - 1}]] - $level}]
-        set b [expr {[lindex $values $i] - $level}]
-        set span [expr {[lindex $time $i] - [lindex $time [expr {$i - 1}]]}]
-        if {$a < 0 && $b < 0} {
-            set below [expr {$below + $span}]
-        } elseif {$a < 0 || $b < 0} {
-            set part [expr {min($a, $b) / ($a - $b)}]
-            set below [expr {$below + $span * abs($part)}]
-        }
-    }
-    return [expr {100.0 * $below / ([lindex $time end] - [lindex $time 0])}]
+    set begin [lindex $time 0]
+    set end [lindex $time end]
+    return [expr {100.0 * [below_between $time $values $level $begin $end] / ($end - $begin)}]
 }
 
 # shortest time from one gate leaving a level to the other reaching it
@@ -457,13 +492,136 @@ proc measure::conduction {time table level} {
     return $figures
 }
 
+# largest departure from 90 degrees between successive phases' fundamentals
+proc measure::quadrature {time columns} {
+    variable lo
+    foreach phase {lo0 lo90 lo180 lo270} {
+        lassign [wave::phasor $time [dict get $columns $phase] $lo] re im
+        set angle($phase) [expr {atan2($im, $re) * 180.0 / $wave::pi}]
+    }
+    set error 0.0
+    foreach {a b} {lo0 lo90 lo90 lo180 lo180 lo270 lo270 lo0} {
+        set lag [expr {fmod($angle($a) - $angle($b) + 720.0, 360.0)}]
+        set error [expr {max($error, abs($lag - 90.0))}]
+    }
+    return $error
+}
+
+# time that a gate spends below a level between two instants
+proc measure::below_between {time values level begin end} {
+    set step [expr {[lindex $time 1] - [lindex $time 0]}]
+    set first [expr {max(1, int(floor(($begin - [lindex $time 0]) / $step)))}]
+    set last [expr {min([llength $time] - 1, int(ceil(($end - [lindex $time 0]) / $step)))}]
+    set below 0.0
+    for {set i $first} {$i <= $last} {incr i} {
+        set t0 [lindex $time [expr {$i - 1}]]
+        set t1 [lindex $time $i]
+        set a [expr {[lindex $values [expr {$i - 1}]] - $level}]
+        set b [expr {[lindex $values $i] - $level}]
+        set lower [expr {max($t0, $begin)}]
+        set upper [expr {min($t1, $end)}]
+        if {$upper <= $lower} {
+            continue
+        }
+
+        # clip the segment to the span, then take its part below the level
+        set va [expr {$a + ($b - $a) * ($lower - $t0) / ($t1 - $t0)}]
+        set vb [expr {$a + ($b - $a) * ($upper - $t0) / ($t1 - $t0)}]
+        if {$va < 0 && $vb < 0} {
+            set below [expr {$below + $upper - $lower}]
+        } elseif {$va < 0 || $vb < 0} {
+            set below [expr {$below + ($upper - $lower) * -min($va, $vb) / abs($va - $vb)}]
+        }
+    }
+    return $below
+}
+
+# time from start until a gate's share below the level, period by period, stays
+# within tolerance (in percent of the period) of its share over the last span
+proc measure::settling {time values level period start span tolerance} {
+    set end [lindex $time end]
+    set final [expr {100.0 * [below_between $time $values $level [expr {$end - $span}] $end] / $span}]
+    set count [expr {int(floor(($end - $start) / $period))}]
+    if {$count < 2} {
+        error "run too short to settle after [format %.4g $start] s"
+    }
+    set settled $start
+    for {set k 0} {$k < $count} {incr k} {
+        set begin [expr {$end - ($k + 1) * $period}]
+        set share [expr {100.0 * [below_between $time $values $level $begin [expr {$begin + $period}]] / $period}]
+        if {abs($share - $final) > $tolerance} {
+            if {$k == 0} {
+                error "the last period lies [format %.3f [expr {$share - $final}]]% off the final share"
+            }
+            set settled [expr {$begin + $period}]
+            break
+        }
+    }
+    if {$settled > $end - $span} {
+        error "not settled before the final span"
+    }
+    return [list [expr {$settled - $start}] $final]
+}
+
+# instant the LO source first swings past a tenth of its final peak
+proc measure::lo_start {time source} {
+    set peak [tcl::mathfunc::max {*}[lmap v [lrange $source end-2000 end] {expr {abs($v)}}]]
+    if {$peak <= 0.0} {
+        error "no LO at the source"
+    }
+    foreach t $time v $source {
+        if {abs($v) > 0.1 * $peak} {
+            return $t
+        }
+    }
+}
+
+# timing of the four gates over a window, at the conduction level
+proc measure::timing {window columns supply level} {
+    variable lo
+    set period [expr {1.0 / $lo}]
+    set figures [conduction $window $columns $level]
+    set shares [lmap phase {lo0 lo90 lo180 lo270} {dict get $figures conduction_${phase}_pct}]
+    dict set figures conduction_min_pct [tcl::mathfunc::min {*}$shares]
+    dict set figures conduction_max_pct [tcl::mathfunc::max {*}$shares]
+    set worst_rise 0.0
+    set worst_fall 0.0
+    foreach phase {lo0 lo90 lo180 lo270} {
+        lassign [edges $window [dict get $columns $phase] $supply] rise fall
+        set worst_rise [expr {max($worst_rise, $rise)}]
+        set worst_fall [expr {max($worst_fall, $fall)}]
+    }
+    dict set figures rise_ps [expr {$worst_rise * 1e12}]
+    dict set figures fall_ps [expr {$worst_fall * 1e12}]
+    dict set figures quadrature_error_deg [quadrature $window $columns]
+    return $figures
+}
+
+# last whole periods of a table as columns, with the supply level over them
+proc measure::last_periods {table periods} {
+    variable lo
+    set time [wave::column $table time]
+    set step [expr {[lindex $time 1] - [lindex $time 0]}]
+    set count [expr {int(round($periods / $lo / $step))}]
+    if {$count >= [llength $time]} {
+        error "run shorter than [format %.4g [expr {$periods / $lo}]] s"
+    }
+    set columns [dict create time [lrange $time end-$count end]]
+    foreach name {supply lo0 lo90 lo180 lo270} {
+        dict set columns $name [lrange [wave::column $table $name] end-$count end]
+    }
+    return $columns
+}
+
 proc measure::startup {dir} {
     variable lo
+    variable conduction_current
     set table [wave::read [file join $dir startup.txt]]
     set time [wave::column $table time]
     set supply [wave::column $table supply]
     set period [expr {1.0 / $lo}]
     set phases {lo0 lo90 lo180 lo270}
+    set level [conduction_level [file join $dir conduction.txt] $conduction_current]
 
     # time until every phase toggles rail to rail for good
     set startup 0.0
@@ -476,50 +634,45 @@ proc measure::startup {dir} {
     }
     say startup_ns [expr {$startup * 1e9}]
 
-    # low time, edges and quadrature over the last 26 periods
-    set step [expr {[lindex $time 1] - [lindex $time 0]}]
-    set count [expr {int(round(26 * $period / $step))}]
-    if {$count >= [llength $time]} {
-        error "run shorter than the 10 ns measuring window"
-    }
-    set window [lrange $time end-$count end]
-    set window_supply [lrange $supply end-$count end]
-    set level [wave::mean $window_supply]
-    set worst_rise 0.0
-    set worst_fall 0.0
+    # low time at half the supply over the last 26 periods
+    set columns [last_periods $table 26]
+    set window [dict get $columns time]
+    set window_supply [dict get $columns supply]
     foreach phase $phases {
-        set values [lrange [wave::column $table $phase] end-$count end]
-        set low($phase) [low_share $values $window_supply]
+        set low($phase) [low_share [dict get $columns $phase] $window_supply]
         say low_${phase}_pct $low($phase)
-        lassign [edges $window $values $level] rise fall
-        set worst_rise [expr {max($worst_rise, $rise)}]
-        set worst_fall [expr {max($worst_fall, $fall)}]
-        lassign [wave::phasor $window $values $lo] re im
-        set angle($phase) [expr {atan2($im, $re) * 180.0 / $wave::pi}]
     }
     say low_min_pct [tcl::mathfunc::min {*}[lmap p $phases {set low($p)}]]
     say low_max_pct [tcl::mathfunc::max {*}[lmap p $phases {set low($p)}]]
     say low_diff_pct [expr {max(abs($low(lo0) - $low(lo180)), abs($low(lo90) - $low(lo270)))}]
-    say rise_ps [expr {$worst_rise * 1e12}]
-    say fall_ps [expr {$worst_fall * 1e12}]
 
-    # quadrature: each phase lags the one before by 90 degrees
-    set error 0.0
-    foreach {a b} {lo0 lo90 lo90 lo180 lo180 lo270 lo270 lo0} {
-        set lag [expr {fmod($angle($a) - $angle($b) + 720.0, 360.0)}]
-        set error [expr {max($error, abs($lag - 90.0))}]
-    }
-    say quadrature_error_deg $error
-
-    # break-before-make at the switches' conduction level
-    variable conduction_current
-    set level [conduction_level [file join $dir conduction.txt] $conduction_current]
-    set columns [dict create]
-    foreach phase $phases {
-        dict set columns $phase [lrange [wave::column $table $phase] end-$count end]
-    }
-    dict for {name value} [conduction $window $columns $level] {
+    # edges, quadrature and break-before-make at the conduction level
+    dict for {name value} [timing $window $columns [wave::mean $window_supply] $level] {
         say $name $value
+    }
+
+    # settling of every gate's share below the level, from the ramp and after a late LO
+    set span [expr {26 * $period}]
+    foreach {run file} {ramp startup.txt late startup_late.txt} {
+        set run_table [expr {$run eq "ramp" ? $table : [wave::read [file join $dir $file]]}]
+        set run_time [wave::column $run_table time]
+        set start [lo_start $run_time [wave::column $run_table lo_src]]
+        set worst 0.0
+        foreach phase $phases {
+            lassign [settling $run_time [wave::column $run_table $phase] $level $period $start $span 0.5] settle
+            set worst [expr {max($worst, $settle)}]
+        }
+        say settle_${run}_ns [expr {$worst * 1e9}]
+    }
+
+    # timing with the LO 3 dB weak and strong, and with vdd_lo 60 mV low
+    foreach run {weak strong skew} {
+        set run_table [wave::read [file join $dir startup_$run.txt]]
+        set run_columns [last_periods $run_table 26]
+        set figures [timing [dict get $run_columns time] $run_columns [wave::mean [dict get $run_columns supply]] $level]
+        foreach name {gap_ps conduction_min_pct conduction_max_pct conduction_diff_pct rise_ps fall_ps quadrature_error_deg} {
+            say ${run}_$name [dict get $figures $name]
+        }
     }
 }
 
