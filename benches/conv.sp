@@ -37,14 +37,14 @@ cln if_n 0 0.5p
 xdut rf_in lo_in if_p if_n ib_rf ib_lo ib_if vdd_rf vdd_lo vdd_if 0 0 0 figlo
 
 * one quad switch for the conduction level, on its own supplies
-* The level is the gate voltage at which it carries 10 uA (0.5 uA per um of
+* The level is the gate voltage at which it carries 5 uA (0.5 uA per um of
 * width) with 50 mV from source to drain. Its source is moved to the tails'
 * DC voltage before the sweep, and its bulk stays at vdd as the quad's does.
 vcond_b cond_b 0 {vdd - skew_rf}
 vcond_s cond_s 0 {vdd}
 vcond_ds cond_s cond_d 50m
 vcond_g cond_g 0 0
-xcond cond_d cond_g cond_s cond_b sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+xcond cond_d cond_g cond_s cond_b sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 
 .control
 set wr_singlescale

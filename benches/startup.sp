@@ -40,12 +40,12 @@ cw_lo180 lo180 0 20f
 cw_lo270 lo270 0 20f
 
 * one quad switch for the conduction level, on its own supply
-* The level is the gate voltage at which it carries 10 uA (0.5 uA per um of
+* The level is the gate voltage at which it carries 5 uA (0.5 uA per um of
 * width) with 50 mV from source to drain, its source at the tails' voltage.
 vcond cond_s 0 {vdd - skew_rf}
 vcond_ds cond_s cond_d 50m
 vcond_g cond_g 0 0
-xcond cond_d cond_g cond_s cond_s sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+xcond cond_d cond_g cond_s cond_s sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 
 .control
 set wr_singlescale

@@ -11,8 +11,8 @@ namespace eval measure {
     variable fundamental 2.65e9
     variable if 50e6
 
-    # a quad switch conducts above 10 uA, 0.5 uA per um of its 20 um
-    variable conduction_current 10e-6
+    # a quad switch conducts above 5 uA, 0.5 uA per um of its 10 um
+    variable conduction_current 5e-6
 }
 
 proc measure::say {name value} {

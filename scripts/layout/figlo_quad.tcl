@@ -3,7 +3,7 @@
 # Device sizes, as in the schematic (um)
 set switch_width 5
 set switch_length 0.13
-set switch_fingers 4
+set switch_fingers 2
 set mix_cap 15
 set tail_cap 2
 set bridge_cap 7
