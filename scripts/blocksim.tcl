@@ -1,15 +1,18 @@
 #!/usr/bin/env tclsh
 # Block simulation at one corner
 #
-# usage: tclsh scripts/blocksim.tcl DECK CORNER ?RUNDIR? ?--cells? ?--extracted? ?NAME=VALUE ...?
+# usage: tclsh scripts/blocksim.tcl DECK CORNER ?RUNDIR? ?--cells? ?--extracted? ?--fingers? ?NAME=VALUE ...?
 # DECK is a plain ngspice deck without models, temperature or supply value;
 # it uses {vdd} and includes its cells through paths relative to the project.
 # With --cells, the channel's cell netlists from build/ are included too, as
 # signoff does for a sign-off bench; with --extracted, the drawn core comes
-# from build/extracted/figlo_rfcore.spice (signoff extract). NAME=VALUE
+# from build/extracted/figlo_rfcore.spice (signoff extract); with --fingers,
+# the LO path's cells have one device per finger, as an extraction gives them,
+# for timing what drawing them will cost. NAME=VALUE
 # sets a deck parameter over the deck's own value.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts fingers.tcl]
 
 # corners of the specification
 set corners {
@@ -24,11 +27,12 @@ set corners {
 
 set cells [expr {"--cells" in $argv}]
 set extracted [expr {"--extracted" in $argv}]
-set argv [lsearch -all -inline -not -regexp $argv {^--(cells|extracted)$}]
+set expanded [expr {"--fingers" in $argv}]
+set argv [lsearch -all -inline -not -regexp $argv {^--(cells|extracted|fingers)$}]
 set overrides [lsearch -all -inline -regexp $argv {^[A-Za-z_]\w*=}]
 set argv [lsearch -all -inline -not -regexp $argv {^[A-Za-z_]\w*=}]
 if {[llength $argv] < 2} {
-    puts stderr "usage: blocksim.tcl DECK CORNER ?RUNDIR? ?--cells? ?--extracted? ?NAME=VALUE ...?"
+    puts stderr "usage: blocksim.tcl DECK CORNER ?RUNDIR? ?--cells? ?--extracted? ?--fingers? ?NAME=VALUE ...?"
     exit 2
 }
 lassign $argv deck corner rundir
@@ -79,6 +83,15 @@ if {$cells} {
         if {![file readable $netlist]} {
             puts stderr "blocksim: no netlist $netlist"
             exit 2
+        }
+        if {$expanded && $cell in {figlo_losplit figlo_polyphase figlo_lobuf}} {
+            set in [open $netlist]
+            set text [fingers::expand [read $in]]
+            close $in
+            set netlist [file join $rundir ${cell}_fingers.spice]
+            set copy [open $netlist w]
+            puts $copy $text
+            close $copy
         }
         puts $out ".include $netlist"
     }
