@@ -9,7 +9,7 @@ CELLS := figlo_rfin figlo_losplit figlo_polyphase figlo_lobuf figlo_quad figlo_i
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 LAYOUTS := figlo_rfin figlo_quad figlo_rfcore
 
-.PHONY: all netlists check signoff sim test iip3 crossings plots clean layout layout-plot model-params sweeps
+.PHONY: all netlists check signoff sim test iip3 iip2-rank crossings plots clean layout layout-plot model-params sweeps
 
 all: netlists
 
@@ -37,6 +37,12 @@ sim: netlists layout
 # stretch row, recorded in doc/iip3.rst
 iip3: netlists layout
 	signoff sim signoff/figlo.toml iip3 --corner tt --schematic | tee build/iip3.log
+
+# IIP2 contributors, one device's threshold moved at a time, recorded in doc/iip2.rst
+iip2-rank: netlists
+	tclsh scripts/iip2_rank.tcl decks > build/iip2_rank.list
+	xargs -r -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl $$0 tt $$1 --cells > $$1.log 2>&1 || { tail -n 20 $$1.log; exit 1; }' < build/iip2_rank.list
+	tclsh scripts/iip2_rank.tcl report | tee build/iip2_rank.log
 
 # netlist one leaf cell as a subcircuit
 build/%.spice: cells/%.sch

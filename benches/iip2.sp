@@ -33,9 +33,10 @@ set wr_vecnames
 save v(if_p) v(if_n) v(rf_mid)
 
 * two tones, one 100 ns window after 30 ns of settling
-* The 5 ps step keeps the 10 seeds near their CPU budget and moves the wanted
-* outputs by 1% against 2.5 ps.
-tran 5p 130n 30n 5p
+* Hold every run to the same 2.5 ps step, which the solver never has to cut.
+* With a 5 ps or 4 ps step it cuts steps where each run's waveform asks, and
+* the four runs' errors no longer cancel: the floor read 5.3 and 10.4 uV.
+tran 2.5p 130n 30n 2.5p
 linearize
 let if_diff = v(if_p) - v(if_n)
 let source_v = v(rf_mid)
@@ -44,7 +45,7 @@ wrdata iip2_two.txt if_diff source_v
 * each tone alone, then the LO alone, over the same window
 alterparam atone_high=0
 reset
-tran 5p 130n 30n 5p
+tran 2.5p 130n 30n 2.5p
 linearize
 let if_diff = v(if_p) - v(if_n)
 wrdata iip2_low.txt if_diff
@@ -52,14 +53,14 @@ wrdata iip2_low.txt if_diff
 alterparam atone=0
 alterparam atone_high=20m
 reset
-tran 5p 130n 30n 5p
+tran 2.5p 130n 30n 2.5p
 linearize
 let if_diff = v(if_p) - v(if_n)
 wrdata iip2_high.txt if_diff
 
 alterparam atone_high=0
 reset
-tran 5p 130n 30n 5p
+tran 2.5p 130n 30n 2.5p
 linearize
 let if_diff = v(if_p) - v(if_n)
 wrdata iip2_lo.txt if_diff
