@@ -8,8 +8,9 @@ T {Folded sub-harmonic switching quad} -400 -620 0 0 0.4 0.4 {}
 T {tail_p paths} 0 -300 0 0 0.3 0.3 {}
 T {tail_n paths} 1200 -300 0 0 0.3 0.3 {}
 T {tank} 820 -540 0 0 0.3 0.3 {}
-T {upper switches, Ron 100 ohm
-each (core_op, tt)} -300 -150 0 0 0.2 0.2 {}
+T {upper switches, 10 um to halve the
+LO load of 20 um; Ron 204 ohm each
+(core_op, tt)} -300 -170 0 0 0.2 0.2 {}
 T {lower switches,
 same size} -300 10 0 0 0.2 0.2 {}
 N -400 -220 20 -220 {lab=tail_p}
@@ -196,10 +197,10 @@ C {sg13g2_pr/cap_cmim.sym} 640 -190 0 0 {name=CTP model=cap_cmim w=2e-6 l=2e-6 m
 T {trim to vss, 6 fF} 650 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -190 0 0 {name=CTN model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 T {trim to vss, 6 fF} 1000 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 870 -340 3 0 {name=CB model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-T {75 fF between the tails, so a 2.15 nH tank meets the
-wiring of the drawn core: differential 5.37 GHz, common
-mode 7.25 GHz (tank_ac, tt, extracted)} 720 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 -340 3 0 {name=CB model=cap_cmim w=8.93e-6 l=8.93e-6 m=1 spiceprefix=X}
+T {121 fF between the tails tunes the 2.2 nH tank to
+5.28 GHz (5.15 to 5.35 GHz over the corners), common
+mode 8.80 GHz (tank_ac, extracted)} 720 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 870 -220 3 0 {name=RD w=1e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2 kohm across the tank, 2.6 dB less core gain
 (conv, tt) keeps the IF amplifier linear at -22 dBm} 700 -60 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ set switch_length 0.13
 set switch_fingers 2
 set mix_cap 15
 set tail_cap 2
-set bridge_cap 7
-set bridge_room 10
+set bridge_cap 8.93
+set bridge_room 12
 set damp_width 1
 set damp_length 7.6
 
@@ -47,6 +47,15 @@ proc place {child name x y {orientation 0}} {
     box 0um 0um 0um 0um
     getcell $child $orientation child 0 0 parent [um $x] [um $y]
     identify $name
+}
+
+# Metal2 to Metal3 via held inside a 0.4 um source or drain bar
+# With two fingers the bar's end strips lie 0.41 um from the via, so a square
+# pad that stood out of the bar would leave a notch under the M2.b space.
+proc bar_via {x y} {
+    pad m2 $x $y 0.5 0.4
+    pad m3 $x $y 0.5 0.5
+    pad via2 $x $y 0.2 0.2
 }
 
 # Swap two horizontal lines between the halves on the axis
@@ -331,7 +340,7 @@ foreach {column path upper upper_phase lower lower_phase} $units {
     set tail [expr {[string index $path 0] eq "p" ? "tail_p" : "tail_n"}]
     set own [expr {$x < 0 ? "tail_p" : "tail_n"}]
     set bar [expr {$bottom_y - $comb_middle}]
-    via 2 $x $bar
+    bar_via $x $bar
     if {$tail eq $own} {
         wire m3 0.3 $x $bar $x $upper_bus
     } else {
@@ -350,7 +359,7 @@ foreach {column path upper upper_phase lower lower_phase} $units {
     set mix [dict get $mix_of $path]
     set own [expr {$x < 0 ? "mix_p" : "mix_n"}]
     set bar [expr {$top_y + $comb_middle}]
-    via 2 $x $bar
+    bar_via $x $bar
     set line [expr {$mix eq $own ? $mix_upper : $mix_lower}]
     wire m3 0.3 $x $bar $x $line
     via 3 $x $line
