@@ -152,21 +152,21 @@ proc conduction_case {lows {shifts {0 0 0 0}} {level 0.6}} {
     measure::conduction $time $table $level
 }
 
-test conduction-level {the sweep crosses 10 uA at 0.6 V and 20 uA at 0.56 V} -body {
+test conduction-level {the sweep crosses 5 uA at 0.6 V and 10 uA at 0.56 V} -body {
     set path [file join $cases conduction_sweep.txt]
-    list [near [measure::conduction_level $path 10e-6] 0.6 5e-4] [near [measure::conduction_level $path 20e-6] 0.56 1e-6]
+    list [near [measure::conduction_level $path 5e-6] 0.6 5e-4] [near [measure::conduction_level $path 10e-6] 0.56 1e-6]
 } -result {1 1}
 
 test conduction-level-missing {a missing sweep fails} -body {
-    measure::conduction_level [file join $work no_sweep.txt] 10e-6
+    measure::conduction_level [file join $work no_sweep.txt] 5e-6
 } -returnCodes error -match glob -result {no waveform file*}
 
 test conduction-level-garbled {a garbled sweep fails} -body {
-    measure::conduction_level [file join $cases conduction_garbled.txt] 10e-6
+    measure::conduction_level [file join $cases conduction_garbled.txt] 5e-6
 } -returnCodes error -match glob -result {*not a number*}
 
-test conduction-level-never {a switch that never carries 10 uA fails} -body {
-    measure::conduction_level [file join $cases conduction_weak.txt] 10e-6
+test conduction-level-never {a switch that never carries 5 uA fails} -body {
+    measure::conduction_level [file join $cases conduction_weak.txt] 5e-6
 } -returnCodes error -match glob -result {*never crosses*}
 
 test gap-positive {47% below the level leaves 3% of the period, 11.5 ps, at each commutation} -body {
