@@ -112,6 +112,8 @@ set well_reach [expr {$half_width + 1.05}]
 set comb_middle [expr {($comb_low + $comb_high) / 2.0}]
 set riser_offset [expr {$gate_half - 0.1}]
 set strap_offset [expr {$ring_side + 0.08}]
+set riser_reach [expr {$strap_offset - 0.42}]
+set riser_jog [expr {$gate_high + 0.4}]
 
 # Array grid
 # The upper switches form the bottom row and the lower switches the top row,
@@ -193,15 +195,22 @@ proc combs {x y inward} {
 }
 
 # Take a gate from its bar into the band and onto its phase's bus
+# Each riser jogs out from the short two-finger gate bar as far as the well
+# strap allows, because the two risers of a unit would otherwise run 0.37 um
+# apart across the band and load the phases of some units more than others.
 proc gate_feed {x y inward side phase} {
-    global level gate_low riser_offset riser_length
-    set riser [expr {$x + $side * $riser_offset}]
+    global level gate_low riser_offset riser_reach riser_jog riser_length
+    set bar [expr {$x + $side * $riser_offset}]
+    set riser [expr {$x + $side * $riser_reach}]
     set start [expr {$y + $inward * ($gate_low + 0.1)}]
-    wire m1 0.2 $riser $start $riser $level($phase)
+    set jog [expr {$y + $inward * $riser_jog}]
+    wire m1 0.2 $bar $start $bar $jog
+    wire m1 0.2 $bar $jog $riser $jog
+    wire m1 0.2 $riser $jog $riser $level($phase)
     pad m1 $riser $level($phase) 0.3 0.4
     pad via1 $riser $level($phase) 0.2 0.2
     pad m2 $riser $level($phase) 0.5 0.3
-    lappend riser_length($phase) [expr {abs($level($phase) - $start)}]
+    lappend riser_length($phase) [expr {abs($level($phase) - $start) + abs($riser - $bar)}]
     return $riser
 }
 
