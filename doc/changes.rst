@@ -71,6 +71,6 @@ Passives
 
 Every resistor is the kit's rppd and every capacitor the kit's cap_cmim. The
 published parasitic-only tank capacitance is replaced by device, wiring and
-MIM capacitance. The tank is 2.15 nH with 75 fF between the tails, tuned on
-the extracted core, where it resonates at 5.13 GHz (ff_cold) to 5.37 GHz
-(ss_cold) (sim/core/tank_ac.sp).
+MIM capacitance. The tank is 2.2 nH with 121 fF between the tails, tuned on
+the extracted core with 10 um switches, where it resonates at 5.15 GHz
+(ss_hot) to 5.35 GHz (ff_cold) (sim/core/tank_ac.sp).

@@ -272,6 +272,42 @@ Layout fault lost in the redraw
    on the lo90 bus and nothing else moves. LVS then reports that lo0 lacks one
    gate and lo90 has one more, with no open net.
 
+Tank detuned by the narrower switches
+   Narrowing the switches from 20 um (four fingers) to 10 um (two fingers)
+   took capacitance off the tails, and the extracted core with the old tank
+   (2.2 nH, CB at 7 um) resonated at 6.06 GHz at tt, 5.93 GHz at ss_hot and
+   6.11 GHz at ff_cold (sim/core/tank_ac.sp, extracted). CB is now 8.93 um
+   (121 fF), which gives 5.28 GHz at tt, 5.15 GHz at ss_hot and ss_cold and
+   5.35 GHz at ff_cold, with the common mode at 8.68 GHz or more. The spread
+   has turned round: the fast corner is now the highest, because the MIM
+   capacitors' tolerance (10% either way) now outweighs the on-switches'
+   resistance, which is twice what it was. The corners lie 0.21 GHz apart, so
+   the best single tuning sits 0.10 GHz from 5.25 GHz at both ends, and the
+   0.1 GHz window is still missed by about 4 MHz at ss_hot and 2 MHz at
+   ff_cold. Sizes from 8.5 to 9.5 um only moved the centre. Smaller output
+   capacitors (CMP, CMN) narrow the spread again, to 0.12 GHz at 10 um on a
+   side, but they were left at 15 um, because they filter the RF at the IF
+   amplifier's input. Both trials ran tank_ac on copies of the extracted
+   netlist with the capacitors' sizes edited.
+
+   The drawn core's gain into the IF amplifier is now 9.96 dB at tt,
+   9.36 dB at ss_hot, 10.92 dB at ss_cold and 9.85 dB at ff_cold, against
+   8.30, 8.16, 9.67 and 8.19 dB with 20 um switches, and 9.40 dB at tt on
+   the schematic (rfcore, extracted, signoff/figlo_rfcore.toml).
+
+Notch between the via and the end strips
+   With two fingers the tail and output vias sat between the bar's end
+   strips, 0.16 um from them, and the 0.5 um pads stood 0.05 um out of the
+   0.4 um bar. DRC failed on M2.b at 32 places in the quad. The via's
+   Metal2 pad is now the bar's own height.
+
+Riser coupling with two fingers
+   The shorter gate bar of a two-finger switch brought the two risers of a
+   unit to 0.37 um apart across the band. lo90 coupled 0.648 fF to lo180 and
+   0.432 fF to lo0, and the phase loads spread by 1.50 fF (coupling report,
+   extracted). Each riser now jogs out from its bar as far as the well strap
+   allows, and the loads lie within 0.44 fF.
+
 Real-number model
 -----------------
 

@@ -53,13 +53,15 @@ LO feeds
 
 Each phase has one bus on Metal2 in the band between the rows, with a vss
 shield above and below it, and every gate rises or drops to its bus on
-Metal1. A phase's two risers in the bottom row and its two in the top row
+Metal1. Each riser first jogs sideways in the band, out from the short
+two-finger gate bar towards the well strap, so that the two risers of a
+unit run 1.2 um apart and not 0.57 um. A phase's two risers in the bottom row and its two in the top row
 together span the band once each side, so the risers of every phase have the
 same length whatever the height of its bus. The bundle enters on the axis in
 the order lo0, lo90, lo270, lo180 with a vss track on each side of every
 phase, and each bus runs on past its last riser by half its height over the
 lowest bus, so bundle track and bus together are also the same length. The
-script prints each phase's length from the cell edge (99.08 um).
+script prints each phase's length from the cell edge (99.95 um).
 
 Every pair of phases crosses nine times: four risers of each under the
 other's bus, and one bundle track over a lower bus. The crossings with the
@@ -75,16 +77,22 @@ vss plus twice its coupling to each other phase.
 =====  ==========  ==========  ===========
 Phase  To vss, fF  To vdd, fF  Load, fF
 =====  ==========  ==========  ===========
-lo0    28.871      5.119       29.859
-lo90   28.894      4.941       30.134
-lo180  28.933      4.783       30.040
-lo270  28.932      4.967       29.772
+lo0    28.532      4.223       29.452
+lo90   28.537      3.816       29.786
+lo180  28.638      3.203       29.711
+lo270  28.620      3.637       29.349
 =====  ==========  ==========  ===========
 
-The phases couple to each other by 0.128 to 0.272 fF a pair. The difference
+These are wiring alone. The switched charge of each phase's edges, gates
+included, reads 70.3 to 71.6 fF at tt, 67.5 to 68.7 fF at ss_hot and ss_cold
+and 71.9 to 72.7 fF at ff_cold (sim/core/lo_load.sp, extracted core, 48%
+low time, 30 ps edges through 40 ohm), and 52.1 to 53.0 fF at tt on the
+schematic, which has no wiring.
+
+The phases couple to each other by 0.117 to 0.289 fF a pair. The difference
 of differences, [(lo0 + lo180) - (lo90 + lo270)] into tail_p less the same
 into tail_n, is 0.000 fF, and 0.048 fF for mix_p and mix_n. All four phases
-couple 1.607 fF into each tail, 1.844 fF into mix_p and 1.887 fF into mix_n,
+couple 0.651 fF into each tail, 0.883 fF into mix_p and 0.926 fF into mix_n,
 and none couples into rf_in or the input stage's gate nets.
 
 Substrate and dummies

@@ -16,7 +16,7 @@ technology" (Analog Integrated Circuits and Signal Processing, 2006) to a
           │ micromixer       │                   ^                          │
           └──────────────────┼───────────────────┼──────────────────────────┘
                  2 tank inductors to vdd_rf       lo0..lo270
-                 2.15 nH, Q 8                     │
+                 2.2 nH, Q 8                      │
  lo_in ──> figlo_losplit ──lo_p/lo_n──> figlo_polyphase ──ph0..ph270──> 4 x figlo_lobuf
   50 ohm   class-AB + pair        RC one stage, rppd + cap_cmim      self-biased inverters
 ```
@@ -71,7 +71,8 @@ of the same bench at tt (`signoff sim signoff/figlo.toml conv --corner tt
 signoff/figlo_rfcore.toml, of kind analog, runs DRC, LVS and extraction of
 figlo_rfin, figlo_quad and figlo_rfcore, and holds the drawn core alone to
 one row, the differential 50 MHz voltage at mix_p and mix_n over the RF port
-voltage: 8.16 dB (ss_hot) to 9.67 dB, against at least 6 dB
+voltage: 9.36 dB (ss_hot) to 10.92 dB (ss_cold) with 10 um switches,
+against at least 6 dB
 (benches/rfcore.sp). Its layout fault, one
 quad switch gate wired to the neighbouring phase, fails LVS with "in the
 layout, port lo0 lacks 1 sg13_lv_pmos gate; in the layout, port lo90 also has
@@ -82,8 +83,10 @@ another around the input stage, each densely contacted, with an n-well band
 with n+ taps on vdd_rf between them. vss_rf is a star: the input devices'
 sources, C1 and the quad's shields and capacitors reach the vss_rf pins on
 their own straps, and the pin is drawn at both bottom corners. Every LO phase
-runs between vss tracks, and the four phases' extracted loads lie within
-0.36 fF of each other (29.8 to 30.1 fF, `tclsh scripts/coupling.tcl`). The
+runs between vss tracks, and the four phases' extracted wiring loads lie
+within 0.44 fF of each other (29.35 to 29.79 fF, `tclsh
+scripts/coupling.tcl`). With the gates, each phase switches 70.3 to 71.6 fF
+at tt (sim/core/lo_load.sp, extracted core). The
 input stage's tails carry equal DC current at every corner, because M3 is
 cascoded by M4 on M1's gate and so works at M2's drain voltage
 (doc/operating_points.rst).
