@@ -6,8 +6,8 @@ set switch_length 0.13
 set switch_fingers 2
 set mix_cap 15
 set tail_cap 2
-set bridge_cap 7
-set bridge_room 10
+set bridge_cap 8.93
+set bridge_room 12
 set damp_width 1
 set damp_length 7.6
 
@@ -47,6 +47,15 @@ proc place {child name x y {orientation 0}} {
     box 0um 0um 0um 0um
     getcell $child $orientation child 0 0 parent [um $x] [um $y]
     identify $name
+}
+
+# Metal2 to Metal3 via held inside a 0.4 um source or drain bar
+# With two fingers the bar's end strips lie 0.41 um from the via, so a square
+# pad that stood out of the bar would leave a notch under the M2.b space.
+proc bar_via {x y} {
+    pad m2 $x $y 0.5 0.4
+    pad m3 $x $y 0.5 0.5
+    pad via2 $x $y 0.2 0.2
 }
 
 # Swap two horizontal lines between the halves on the axis
@@ -103,6 +112,8 @@ set well_reach [expr {$half_width + 1.05}]
 set comb_middle [expr {($comb_low + $comb_high) / 2.0}]
 set riser_offset [expr {$gate_half - 0.1}]
 set strap_offset [expr {$ring_side + 0.08}]
+set riser_reach [expr {$strap_offset - 0.42}]
+set riser_jog [expr {$gate_high + 0.4}]
 
 # Array grid
 # The upper switches form the bottom row and the lower switches the top row,
@@ -184,15 +195,22 @@ proc combs {x y inward} {
 }
 
 # Take a gate from its bar into the band and onto its phase's bus
+# Each riser jogs out from the short two-finger gate bar as far as the well
+# strap allows, because the two risers of a unit would otherwise run 0.37 um
+# apart across the band and load the phases of some units more than others.
 proc gate_feed {x y inward side phase} {
-    global level gate_low riser_offset riser_length
-    set riser [expr {$x + $side * $riser_offset}]
+    global level gate_low riser_offset riser_reach riser_jog riser_length
+    set bar [expr {$x + $side * $riser_offset}]
+    set riser [expr {$x + $side * $riser_reach}]
     set start [expr {$y + $inward * ($gate_low + 0.1)}]
-    wire m1 0.2 $riser $start $riser $level($phase)
+    set jog [expr {$y + $inward * $riser_jog}]
+    wire m1 0.2 $bar $start $bar $jog
+    wire m1 0.2 $bar $jog $riser $jog
+    wire m1 0.2 $riser $jog $riser $level($phase)
     pad m1 $riser $level($phase) 0.3 0.4
     pad via1 $riser $level($phase) 0.2 0.2
     pad m2 $riser $level($phase) 0.5 0.3
-    lappend riser_length($phase) [expr {abs($level($phase) - $start)}]
+    lappend riser_length($phase) [expr {abs($level($phase) - $start) + abs($riser - $bar)}]
     return $riser
 }
 
@@ -331,7 +349,7 @@ foreach {column path upper upper_phase lower lower_phase} $units {
     set tail [expr {[string index $path 0] eq "p" ? "tail_p" : "tail_n"}]
     set own [expr {$x < 0 ? "tail_p" : "tail_n"}]
     set bar [expr {$bottom_y - $comb_middle}]
-    via 2 $x $bar
+    bar_via $x $bar
     if {$tail eq $own} {
         wire m3 0.3 $x $bar $x $upper_bus
     } else {
@@ -350,7 +368,7 @@ foreach {column path upper upper_phase lower lower_phase} $units {
     set mix [dict get $mix_of $path]
     set own [expr {$x < 0 ? "mix_p" : "mix_n"}]
     set bar [expr {$top_y + $comb_middle}]
-    via 2 $x $bar
+    bar_via $x $bar
     set line [expr {$mix eq $own ? $mix_upper : $mix_lower}]
     wire m3 0.3 $x $bar $x $line
     via 3 $x $line
