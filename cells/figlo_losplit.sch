@@ -4,303 +4,395 @@ K {}
 V {}
 S {}
 E {}
-T {Class-AB LO input stage and limiting pair} -1700 -600 0 0 0.4 0.4 {}
-T {bias mirrors} -1560 -520 0 0 0.3 0.3 {}
-T {class-AB input stage} -520 -520 0 0 0.3 0.3 {}
-T {pair drive, low-pass into each gate} 0 -520 0 0 0.3 0.3 {}
-T {limiting pair and split load} 640 -520 0 0 0.3 0.3 {}
-N -1700 -440 -1380 -440 {lab=vdd}
-N -1380 -440 -1220 -440 {lab=vdd}
-N -1220 -440 -1020 -440 {lab=vdd}
-N -1020 -440 -740 -440 {lab=vdd}
-N -740 -440 -360 -440 {lab=vdd}
-N -360 -440 -60 -440 {lab=vdd}
-N -60 -440 600 -440 {lab=vdd}
-N 600 -440 760 -440 {lab=vdd}
-N 760 -440 1020 -440 {lab=vdd}
-N 1020 -440 1140 -440 {lab=vdd}
-N -1700 440 -1520 440 {lab=vss}
-N -1520 440 -1380 440 {lab=vss}
-N -1380 440 -1220 440 {lab=vss}
-N -1220 440 -1020 440 {lab=vss}
-N -1020 440 -940 440 {lab=vss}
-N -940 440 -740 440 {lab=vss}
-N -740 440 -360 440 {lab=vss}
-N -360 440 -60 440 {lab=vss}
-N -60 440 890 440 {lab=vss}
-N -1640 60 -1520 60 {lab=ib_lo}
-N -1520 60 -1520 140 {lab=ib_lo}
-N -1520 140 -1520 170 {lab=ib_lo}
-N -1460 140 -1520 140 {lab=ib_lo}
-N -1460 200 -1460 140 {lab=ib_lo}
-N -1480 200 -1460 200 {lab=ib_lo}
-N -1460 200 -1420 200 {lab=ib_lo}
-N -1520 230 -1520 440 {lab=vss}
-N -1520 200 -1540 200 {lab=vss}
-N -1540 200 -1540 230 {lab=vss}
-N -1540 230 -1520 230 {lab=vss}
-N -1380 230 -1380 440 {lab=vss}
-N -1380 200 -1360 200 {lab=vss}
-N -1360 200 -1360 230 {lab=vss}
-N -1360 230 -1380 230 {lab=vss}
-N -1380 -230 -1380 -440 {lab=vdd}
-N -1380 -200 -1360 -200 {lab=vdd}
-N -1360 -200 -1360 -230 {lab=vdd}
-N -1360 -230 -1380 -230 {lab=vdd}
-N -1380 -170 -1380 -140 {lab=bias_p}
-N -1380 -140 -1380 170 {lab=bias_p}
-N -1420 -200 -1440 -200 {lab=bias_p}
-N -1440 -200 -1440 -140 {lab=bias_p}
-N -1440 -140 -1380 -140 {lab=bias_p}
-N -1380 -140 -1280 -140 {lab=bias_p}
-N -1280 -140 -1280 -200 {lab=bias_p}
-N -1280 -200 -1260 -200 {lab=bias_p}
-N -1220 -230 -1220 -440 {lab=vdd}
-N -1220 -200 -1200 -200 {lab=vdd}
-N -1200 -200 -1200 -230 {lab=vdd}
-N -1200 -230 -1220 -230 {lab=vdd}
-N -1220 -170 -1220 0 {lab=bias_cs}
-N -1220 0 -1220 140 {lab=bias_cs}
-N -1220 140 -1220 170 {lab=bias_cs}
-N -1220 0 -1180 0 {lab=bias_cs}
-N -1260 200 -1280 200 {lab=bias_cs}
-N -1280 200 -1280 140 {lab=bias_cs}
-N -1280 140 -1220 140 {lab=bias_cs}
-N -1220 230 -1220 440 {lab=vss}
-N -1220 200 -1200 200 {lab=vss}
-N -1200 200 -1200 230 {lab=vss}
-N -1200 230 -1220 230 {lab=vss}
-N -1020 -230 -1020 -440 {lab=vdd}
-N -1020 -200 -1000 -200 {lab=vdd}
-N -1000 -200 -1000 -230 {lab=vdd}
-N -1000 -230 -1020 -230 {lab=vdd}
-N -1060 -200 -1100 -200 {lab=bias_p}
-N -1020 -170 -1020 0 {lab=gate_cg}
-N -1020 0 -1020 30 {lab=gate_cg}
-N -1060 60 -1080 60 {lab=gate_cg}
-N -1080 60 -1080 0 {lab=gate_cg}
-N -1080 0 -1020 0 {lab=gate_cg}
-N -1020 0 -940 0 {lab=gate_cg}
-N -940 0 -940 170 {lab=gate_cg}
-N -1020 60 -1000 60 {lab=vss}
-N -1000 60 -1000 100 {lab=vss}
-N -1020 90 -1020 170 {lab=replica}
-N -1020 230 -1020 440 {lab=vss}
-N -940 230 -940 440 {lab=vss}
-N -740 -230 -740 -440 {lab=vdd}
-N -740 -200 -720 -200 {lab=vdd}
-N -720 -200 -720 -230 {lab=vdd}
-N -720 -230 -740 -230 {lab=vdd}
-N -780 -200 -800 -200 {lab=bias_load}
-N -800 -200 -800 -140 {lab=bias_load}
-N -800 -140 -740 -140 {lab=bias_load}
-N -740 -170 -740 -140 {lab=bias_load}
-N -740 -140 -740 170 {lab=bias_load}
-N -700 200 -660 200 {lab=ib_lo}
-N -740 230 -740 440 {lab=vss}
-N -740 200 -760 200 {lab=vss}
-N -760 200 -760 230 {lab=vss}
-N -760 230 -740 230 {lab=vss}
-N -620 100 -510 100 {lab=lo_in}
-N -450 100 -360 100 {lab=input}
-N -360 -230 -360 -440 {lab=vdd}
-N -360 -170 -360 -100 {lab=out1}
-N -360 -100 -360 -30 {lab=out1}
-N -360 30 -360 100 {lab=input}
-N -360 100 -360 170 {lab=input}
-N -360 0 -320 0 {lab=vss}
-N -320 0 -320 50 {lab=vss}
-N -400 0 -440 0 {lab=gate_cg}
-N -360 230 -360 440 {lab=vss}
-N -360 200 -380 200 {lab=vss}
-N -380 200 -380 230 {lab=vss}
-N -380 230 -360 230 {lab=vss}
-N -360 100 -260 100 {lab=input}
-N -260 160 -260 200 {lab=gate_cs}
-N -320 200 -260 200 {lab=gate_cs}
-N -260 200 -220 200 {lab=gate_cs}
-N -220 200 -100 200 {lab=gate_cs}
-N -220 240 -220 200 {lab=gate_cs}
-N -220 300 -220 330 {lab=bias_cs}
-N -60 230 -60 440 {lab=vss}
-N -60 200 -40 200 {lab=vss}
-N -40 200 -40 230 {lab=vss}
-N -40 230 -60 230 {lab=vss}
-N -60 -230 -60 -440 {lab=vdd}
-N -60 -170 -60 100 {lab=out3}
-N -60 100 -60 170 {lab=out3}
-N -360 -100 10 -100 {lab=out1}
-N -60 100 10 100 {lab=out3}
-N 70 -100 150 -100 {lab=drive_n}
-N 210 -100 280 -100 {lab=gate_n}
-N 280 -100 360 -100 {lab=gate_n}
-N 360 -100 720 -100 {lab=gate_n}
-N 280 -130 280 -100 {lab=gate_n}
-N 280 -190 280 -220 {lab=gate_cg}
-N 360 -40 360 -20 {lab=vss}
-N 70 100 150 100 {lab=drive_p}
-N 210 100 280 100 {lab=gate_p}
-N 280 100 360 100 {lab=gate_p}
-N 360 100 680 100 {lab=gate_p}
-N 280 100 280 130 {lab=gate_p}
-N 280 190 280 220 {lab=gate_cg}
-N 360 160 360 180 {lab=vss}
-N 680 100 680 -40 {lab=gate_p}
-N 680 -40 960 -40 {lab=gate_p}
-N 960 -40 960 -100 {lab=gate_p}
-N 960 -100 980 -100 {lab=gate_p}
-N 760 -100 800 -100 {lab=vss}
-N 800 -100 800 -70 {lab=vss}
-N 1020 -100 1060 -100 {lab=vss}
-N 1060 -100 1060 -70 {lab=vss}
-N 760 -70 760 0 {lab=tail}
-N 760 0 890 0 {lab=tail}
-N 890 0 1020 0 {lab=tail}
-N 1020 0 1020 -70 {lab=tail}
-N 890 0 890 170 {lab=tail}
-N 890 230 890 440 {lab=vss}
-N 890 200 910 200 {lab=vss}
-N 910 200 910 230 {lab=vss}
-N 910 230 890 230 {lab=vss}
-N 850 200 810 200 {lab=ib_lo}
-N 760 -330 760 -440 {lab=vdd}
-N 760 -300 740 -300 {lab=vdd}
-N 740 -300 740 -330 {lab=vdd}
-N 740 -330 760 -330 {lab=vdd}
-N 1020 -330 1020 -440 {lab=vdd}
-N 1020 -300 1040 -300 {lab=vdd}
-N 1040 -300 1040 -330 {lab=vdd}
-N 1040 -330 1020 -330 {lab=vdd}
-N 800 -300 890 -300 {lab=bias_load}
-N 890 -300 980 -300 {lab=bias_load}
-N 890 -300 890 -360 {lab=bias_load}
-N 600 -330 600 -440 {lab=vdd}
-N 600 -270 600 -200 {lab=lo_p}
-N 600 -200 760 -200 {lab=lo_p}
-N 1140 -330 1140 -440 {lab=vdd}
-N 1140 -270 1140 -200 {lab=lo_n}
-N 1140 -200 1020 -200 {lab=lo_n}
-N 760 -270 760 -200 {lab=lo_p}
-N 760 -200 760 -160 {lab=lo_p}
-N 760 -160 760 -130 {lab=lo_p}
-N 1020 -270 1020 -200 {lab=lo_n}
-N 1020 -200 1020 -130 {lab=lo_n}
-N 1140 -200 1260 -200 {lab=lo_n}
-N 760 -160 1260 -160 {lab=lo_p}
-C {ipin.sym} -620 100 0 0 {name=p1 lab=lo_in}
-C {opin.sym} 1260 -160 0 0 {name=p2 lab=lo_p}
-C {opin.sym} 1260 -200 0 0 {name=p3 lab=lo_n}
-C {ipin.sym} -1640 60 0 0 {name=p4 lab=ib_lo}
-C {iopin.sym} -1700 -440 2 0 {name=p5 lab=vdd}
-C {iopin.sym} -1700 440 2 0 {name=p6 lab=vss}
-C {lab_wire.sym} -1380 60 2 0 {name=l1 lab=bias_p}
-C {lab_pin.sym} -1100 -200 0 0 {name=l2 lab=bias_p}
-C {lab_pin.sym} -1180 0 2 0 {name=l3 lab=bias_cs}
-C {lab_wire.sym} -980 0 0 0 {name=l4 lab=gate_cg}
-C {lab_pin.sym} -1000 100 2 0 {name=l5 lab=vss}
-C {lab_wire.sym} -1020 130 2 0 {name=l6 lab=replica}
-C {lab_wire.sym} -740 -70 2 0 {name=l7 lab=bias_load}
-C {lab_pin.sym} -660 200 2 0 {name=l8 lab=ib_lo}
-C {lab_wire.sym} -300 100 0 0 {name=l9 lab=input}
-C {lab_pin.sym} -320 50 2 0 {name=l10 lab=vss}
-C {lab_pin.sym} -440 0 0 0 {name=l11 lab=gate_cg}
-C {lab_wire.sym} -130 200 0 0 {name=l12 lab=gate_cs}
-C {lab_pin.sym} -220 330 0 0 {name=l13 lab=bias_cs}
-C {lab_wire.sym} -100 -100 0 0 {name=l14 lab=out1}
-C {lab_wire.sym} -10 100 0 0 {name=l15 lab=out3}
-C {lab_wire.sym} 130 -100 0 0 {name=l16 lab=drive_n}
-C {lab_wire.sym} 130 100 0 0 {name=l17 lab=drive_p}
-C {lab_pin.sym} 280 -220 0 0 {name=l18 lab=gate_cg}
-C {lab_pin.sym} 360 -20 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 280 220 0 0 {name=l20 lab=gate_cg}
-C {lab_pin.sym} 360 180 0 0 {name=l21 lab=vss}
-C {lab_wire.sym} 560 -100 0 0 {name=l22 lab=gate_n}
-C {lab_wire.sym} 560 100 0 0 {name=l23 lab=gate_p}
-C {lab_pin.sym} 800 -70 2 0 {name=l24 lab=vss}
-C {lab_pin.sym} 1060 -70 2 0 {name=l25 lab=vss}
-C {lab_wire.sym} 830 0 2 0 {name=l26 lab=tail}
-C {lab_pin.sym} 810 200 0 0 {name=l27 lab=ib_lo}
-C {lab_pin.sym} 890 -360 0 0 {name=l28 lab=bias_load}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1500 200 0 1 {name=MB1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Terminated LO input, balun, limiting pair and push-pull drive} -1900 -620 0 0 0.4 0.4 {}
+T {bias mirrors and replicas} -1880 -520 0 0 0.3 0.3 {}
+T {termination and common-gate, common-source balun} -780 -520 0 0 0.3 0.3 {}
+T {limiting pair, common-mode diode load} 0 -520 0 0 0.3 0.3 {}
+T {class-AB push-pull drive} 860 -520 0 0 0.3 0.3 {}
+C {ipin.sym} -900 -400 0 0 {name=p1 lab=lo_in}
+C {opin.sym} 1800 -400 0 0 {name=p2 lab=lo_p}
+C {opin.sym} 1800 -360 0 0 {name=p3 lab=lo_n}
+C {ipin.sym} -1900 -400 0 0 {name=p4 lab=ib_lo}
+C {iopin.sym} -1900 -440 2 0 {name=p5 lab=vdd}
+C {iopin.sym} -1900 -360 2 0 {name=p6 lab=vss}
+N -1900 -440 -1860 -440 {lab=vdd}
+N -1900 -360 -1860 -360 {lab=vss}
+N -1900 -400 -1860 -400 {lab=ib_lo}
+C {lab_pin.sym} -1860 -440 2 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -1860 -360 2 0 {name=l2 lab=vss}
+C {lab_pin.sym} -1860 -400 2 0 {name=l3 lab=ib_lo}
+N -900 -400 -860 -400 {lab=lo_in}
+C {lab_pin.sym} -860 -400 2 0 {name=l4 lab=lo_in}
+N 1800 -400 1760 -400 {lab=lo_p}
+N 1800 -360 1760 -360 {lab=lo_n}
+C {lab_pin.sym} 1760 -400 0 0 {name=l5 lab=lo_p}
+C {lab_pin.sym} 1760 -360 0 0 {name=l6 lab=lo_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 300 0 0 {name=MB1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1780 270 -1780 240 {lab=ib_lo}
+N -1820 300 -1860 300 {lab=ib_lo}
+N -1780 330 -1780 360 {lab=vss}
+N -1780 300 -1740 300 {lab=vss}
+C {lab_pin.sym} -1780 240 3 0 {name=l7 lab=ib_lo}
+C {lab_pin.sym} -1860 300 0 0 {name=l8 lab=ib_lo}
+C {lab_pin.sym} -1780 360 1 0 {name=l9 lab=vss}
+C {lab_pin.sym} -1740 300 2 0 {name=l10 lab=vss}
 T {reference diode, 100 uA,
-same L as the tail} -1680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 200 0 0 {name=MB2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {25 uA into the PMOS diode} -1440 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -200 0 0 {name=MP1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS diode, wide for headroom} -1480 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1240 -200 0 0 {name=MP2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feeds the M2 replica} -1270 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1040 -200 0 0 {name=MP3 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feeds the M1 replica, 2x
-for Vds margin at ss_cold} -1080 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1240 200 0 0 {name=MR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M2 replica at 1/14} -1270 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1040 60 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1 replica, same density} -1160 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1020 200 0 0 {name=RR1 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5.2 kohm, input node
-0.28 V (lo_op, ss_cold)} -1140 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -940 200 0 0 {name=CG1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-T {AC ground of M1
-and pair gates} -920 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -480 100 3 0 {name=CIN model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
-T {DC block, 4.5 pF} -560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 0 0 0 {name=M1 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {common gate, 0.6 mA} -290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 200 0 1 {name=M2 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm1 + gm2 near 20 mS} -560 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 200 0 0 {name=M3 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as M2, so out1
-and out3 swing alike} -50 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -260 130 0 0 {name=CC2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-T {couples the input
-to M2 and M3} -180 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -220 270 2 1 {name=RB2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate bias, 10 kohm} -200 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -360 -200 0 0 {name=R1 w=2u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {190 ohm, M1 stays saturated} -340 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -60 -200 0 0 {name=R3 w=2u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load of M3} -40 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 100 3 0 {name=RS4 w=1u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {160 ohm, low-pass with
-CF4 against 2 fLO} -20 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 -100 3 0 {name=RS5 w=1u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {160 ohm} 20 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 180 100 3 0 {name=CP4 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-T {pair coupling, 290 fF} 130 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 180 -100 3 0 {name=CP5 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-T {pair coupling} 150 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 130 0 0 {name=CF4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-T {96 fF, gate 2 fLO 0.34 of
-fundamental (losplit_path, tt)} 380 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 -70 0 0 {name=CF5 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
-T {122 fF, out1 carries more 2 fLO
-than out3, evens the gates} 440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 160 2 1 {name=RB4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {pair bias from the
-M1 gate, 21 kohm} 200 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 -160 0 0 {name=RB5 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {pair bias} 300 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M4 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {short and wide, tail 0.19 V
-(losplit_op, ss_cold)} 1090 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -100 0 0 {name=M5 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pair} 830 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 870 200 0 0 {name=M6 l=0.5u w=260u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail 2.6 mA, 26 x reference} 930 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 200 0 1 {name=MB3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {100 uA into
-the load diode} -820 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -200 0 0 {name=MPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load reference,
-same L as ML4} -800 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=ML4 l=0.13u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.0 of the 1.4 mA per side
-(losplit_op, tt)} 940 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -300 0 1 {name=ML5 l=0.13u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load source} 690 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 -300 0 0 {name=RL4 w=2u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.9 kohm, outputs at 0.85 V
-idle (losplit_op, tt)} 1160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RL5 w=2u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.9 kohm} 530 -240 0 0 0.2 0.2 {}
+same L as the tail} -1880 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 300 0 0 {name=MB2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1580 270 -1580 240 {lab=bias_p}
+N -1620 300 -1660 300 {lab=ib_lo}
+N -1580 330 -1580 360 {lab=vss}
+N -1580 300 -1540 300 {lab=vss}
+C {lab_pin.sym} -1580 240 3 0 {name=l11 lab=bias_p}
+C {lab_pin.sym} -1660 300 0 0 {name=l12 lab=ib_lo}
+C {lab_pin.sym} -1580 360 1 0 {name=l13 lab=vss}
+C {lab_pin.sym} -1540 300 2 0 {name=l14 lab=vss}
+T {50 uA into the
+PMOS diode} -1660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 300 0 0 {name=MB3 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1380 270 -1380 240 {lab=bias_q}
+N -1420 300 -1460 300 {lab=ib_lo}
+N -1380 330 -1380 360 {lab=vss}
+N -1380 300 -1340 300 {lab=vss}
+C {lab_pin.sym} -1380 240 3 0 {name=l15 lab=bias_q}
+C {lab_pin.sym} -1460 300 0 0 {name=l16 lab=ib_lo}
+C {lab_pin.sym} -1380 360 1 0 {name=l17 lab=vss}
+C {lab_pin.sym} -1340 300 2 0 {name=l18 lab=vss}
+T {50 uA into the
+push-pull reference} -1460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1600 -300 0 0 {name=MP1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1580 -330 -1580 -360 {lab=vdd}
+N -1580 -270 -1580 -240 {lab=bias_p}
+N -1620 -300 -1660 -300 {lab=bias_p}
+N -1580 -300 -1540 -300 {lab=vdd}
+C {lab_pin.sym} -1580 -360 3 0 {name=l19 lab=vdd}
+C {lab_pin.sym} -1580 -240 1 0 {name=l20 lab=bias_p}
+C {lab_pin.sym} -1660 -300 0 0 {name=l21 lab=bias_p}
+C {lab_pin.sym} -1540 -300 2 0 {name=l22 lab=vdd}
+T {PMOS diode, wide for headroom} -1680 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -300 0 0 {name=MP2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1380 -330 -1380 -360 {lab=vdd}
+N -1380 -270 -1380 -240 {lab=bias_g}
+N -1420 -300 -1460 -300 {lab=bias_p}
+N -1380 -300 -1340 -300 {lab=vdd}
+C {lab_pin.sym} -1380 -360 3 0 {name=l23 lab=vdd}
+C {lab_pin.sym} -1380 -240 1 0 {name=l24 lab=bias_g}
+C {lab_pin.sym} -1460 -300 0 0 {name=l25 lab=bias_p}
+C {lab_pin.sym} -1340 -300 2 0 {name=l26 lab=vdd}
+T {25 uA into the
+pair replica} -1460 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -300 0 0 {name=MP3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1180 -330 -1180 -360 {lab=vdd}
+N -1180 -270 -1180 -240 {lab=gate_cg}
+N -1220 -300 -1260 -300 {lab=bias_p}
+N -1180 -300 -1140 -300 {lab=vdd}
+C {lab_pin.sym} -1180 -360 3 0 {name=l27 lab=vdd}
+C {lab_pin.sym} -1180 -240 1 0 {name=l28 lab=gate_cg}
+C {lab_pin.sym} -1260 -300 0 0 {name=l29 lab=bias_p}
+C {lab_pin.sym} -1140 -300 2 0 {name=l30 lab=vdd}
+T {25 uA into the
+balun replica} -1260 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=MPQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -980 -330 -980 -360 {lab=vdd}
+N -980 -270 -980 -240 {lab=bias_q}
+N -1020 -300 -1060 -300 {lab=bias_q}
+N -980 -300 -940 -300 {lab=vdd}
+C {lab_pin.sym} -980 -360 3 0 {name=l31 lab=vdd}
+C {lab_pin.sym} -980 -240 1 0 {name=l32 lab=bias_q}
+C {lab_pin.sym} -1060 -300 0 0 {name=l33 lab=bias_q}
+C {lab_pin.sym} -940 -300 2 0 {name=l34 lab=vdd}
+T {push-pull reference,
+1/16 of MQ4 and MQ5} -1060 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 0 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1380 -30 -1380 -60 {lab=bias_g}
+N -1420 0 -1460 0 {lab=bias_g}
+N -1380 30 -1380 60 {lab=replica}
+N -1380 0 -1340 0 {lab=vss}
+C {lab_pin.sym} -1380 -60 3 0 {name=l35 lab=bias_g}
+C {lab_pin.sym} -1460 0 0 0 {name=l36 lab=bias_g}
+C {lab_pin.sym} -1380 60 1 0 {name=l37 lab=replica}
+C {lab_pin.sym} -1340 0 2 0 {name=l38 lab=vss}
+T {pair replica at the
+pair's current density} -1480 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1300 150 0 0 {name=RR w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -1300 120 -1300 90 {lab=replica}
+N -1300 180 -1300 210 {lab=vss}
+C {lab_pin.sym} -1300 90 3 0 {name=l39 lab=replica}
+C {lab_pin.sym} -1300 210 1 0 {name=l40 lab=vss}
+T {6.3 kohm, 0.16 V
+of tail headroom} -1280 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1150 0 0 0 {name=MRC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1130 -30 -1130 -60 {lab=gate_cg}
+N -1170 0 -1210 0 {lab=gate_cg}
+N -1130 30 -1130 60 {lab=vss}
+N -1130 0 -1090 0 {lab=vss}
+C {lab_pin.sym} -1130 -60 3 0 {name=l41 lab=gate_cg}
+C {lab_pin.sym} -1210 0 0 0 {name=l42 lab=gate_cg}
+C {lab_pin.sym} -1130 60 1 0 {name=l43 lab=vss}
+C {lab_pin.sym} -1090 0 2 0 {name=l44 lab=vss}
+T {balun replica,
+1/8 of MCG} -1180 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1100 150 0 0 {name=CG model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+N -1100 120 -1100 90 {lab=bias_g}
+N -1100 180 -1100 210 {lab=vss}
+C {lab_pin.sym} -1100 90 3 0 {name=l45 lab=bias_g}
+C {lab_pin.sym} -1100 210 1 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1000 150 0 0 {name=CGC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+N -1000 120 -1000 90 {lab=gate_cg}
+N -1000 180 -1000 210 {lab=vss}
+C {lab_pin.sym} -1000 90 3 0 {name=l47 lab=gate_cg}
+C {lab_pin.sym} -1000 210 1 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -900 150 0 0 {name=CQ model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+N -900 120 -900 90 {lab=bias_q}
+N -900 180 -900 210 {lab=vdd}
+C {lab_pin.sym} -900 90 3 0 {name=l49 lab=bias_q}
+C {lab_pin.sym} -900 210 1 0 {name=l50 lab=vdd}
+T {AC grounds of
+the bias nodes} -1100 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -700 -150 0 0 {name=CIN model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+N -700 -180 -700 -210 {lab=lo_in}
+N -700 -120 -700 -90 {lab=input}
+C {lab_pin.sym} -700 -210 3 0 {name=l51 lab=lo_in}
+C {lab_pin.sym} -700 -90 1 0 {name=l52 lab=input}
+T {DC block, 4.5 pF} -780 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 -150 0 0 {name=RT1 w=8u l=0.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -600 -180 -600 -210 {lab=input}
+N -600 -120 -600 -90 {lab=tap}
+C {lab_pin.sym} -600 -210 3 0 {name=l53 lab=input}
+C {lab_pin.sym} -600 -90 1 0 {name=l54 lab=tap}
+C {sg13g2_pr/rppd.sym} -500 -150 0 0 {name=RT2 w=8u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -500 -180 -500 -210 {lab=tap}
+N -500 -120 -500 -90 {lab=vss}
+C {lab_pin.sym} -500 -210 3 0 {name=l55 lab=tap}
+C {lab_pin.sym} -500 -90 1 0 {name=l56 lab=vss}
+T {35 and 25 ohm: the port's
+termination, its tap feeds
+the balun at 0.43 of the port} -620 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MCG l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -480 70 -480 40 {lab=out1}
+N -520 100 -560 100 {lab=gate_cg}
+N -480 130 -480 160 {lab=tap}
+N -480 100 -440 100 {lab=vss}
+C {lab_pin.sym} -480 40 3 0 {name=l57 lab=out1}
+C {lab_pin.sym} -560 100 0 0 {name=l58 lab=gate_cg}
+C {lab_pin.sym} -480 160 1 0 {name=l59 lab=tap}
+C {lab_pin.sym} -440 100 2 0 {name=l60 lab=vss}
+T {common gate, 0.2 mA} -560 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -700 300 0 0 {name=CC model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+N -700 270 -700 240 {lab=tap}
+N -700 330 -700 360 {lab=gate_cs}
+C {lab_pin.sym} -700 240 3 0 {name=l61 lab=tap}
+C {lab_pin.sym} -700 360 1 0 {name=l62 lab=gate_cs}
+T {220 fF} -780 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 300 0 0 {name=RB w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -600 270 -600 240 {lab=gate_cg}
+N -600 330 -600 360 {lab=gate_cs}
+C {lab_pin.sym} -600 240 3 0 {name=l63 lab=gate_cg}
+C {lab_pin.sym} -600 360 1 0 {name=l64 lab=gate_cs}
+T {21 kohm} -620 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MCS l=0.13u w=9.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -380 270 -380 240 {lab=out3}
+N -420 300 -460 300 {lab=gate_cs}
+N -380 330 -380 360 {lab=vss}
+N -380 300 -340 300 {lab=vss}
+C {lab_pin.sym} -380 240 3 0 {name=l65 lab=out3}
+C {lab_pin.sym} -460 300 0 0 {name=l66 lab=gate_cs}
+C {lab_pin.sym} -380 360 1 0 {name=l67 lab=vss}
+C {lab_pin.sym} -340 300 2 0 {name=l68 lab=vss}
+T {common source, 1.19 x MCG
+for the common gate's body gain} -460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 -150 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -300 -180 -300 -210 {lab=vdd}
+N -300 -120 -300 -90 {lab=out1}
+C {lab_pin.sym} -300 -210 3 0 {name=l69 lab=vdd}
+C {lab_pin.sym} -300 -90 1 0 {name=l70 lab=out1}
+C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=R3 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -200 -180 -200 -210 {lab=vdd}
+N -200 -120 -200 -90 {lab=out3}
+C {lab_pin.sym} -200 -210 3 0 {name=l71 lab=vdd}
+C {lab_pin.sym} -200 -90 1 0 {name=l72 lab=out3}
+T {1.1 kohm loads,
+equal on both sides} -320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N 0 -180 0 -210 {lab=out1}
+N 0 -120 0 -90 {lab=g4}
+C {lab_pin.sym} 0 -210 3 0 {name=l73 lab=out1}
+C {lab_pin.sym} 0 -90 1 0 {name=l74 lab=g4}
+C {sg13g2_pr/cap_cmim.sym} 100 -150 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N 100 -180 100 -210 {lab=out3}
+N 100 -120 100 -90 {lab=g5}
+C {lab_pin.sym} 100 -210 3 0 {name=l75 lab=out3}
+C {lab_pin.sym} 100 -90 1 0 {name=l76 lab=g5}
+T {154 fF couplings} -20 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RB4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 270 0 240 {lab=bias_g}
+N 0 330 0 360 {lab=g4}
+C {lab_pin.sym} 0 240 3 0 {name=l77 lab=bias_g}
+C {lab_pin.sym} 0 360 1 0 {name=l78 lab=g4}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RB5 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 100 270 100 240 {lab=bias_g}
+N 100 330 100 360 {lab=g5}
+C {lab_pin.sym} 100 240 3 0 {name=l79 lab=bias_g}
+C {lab_pin.sym} 100 360 1 0 {name=l80 lab=g5}
+T {21 kohm gate bias} -20 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 270 70 270 40 {lab=b_n}
+N 230 100 190 100 {lab=g4}
+N 270 130 270 160 {lab=tail}
+N 270 100 310 100 {lab=vss}
+C {lab_pin.sym} 270 40 3 0 {name=l81 lab=b_n}
+C {lab_pin.sym} 190 100 0 0 {name=l82 lab=g4}
+C {lab_pin.sym} 270 160 1 0 {name=l83 lab=tail}
+C {lab_pin.sym} 310 100 2 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 470 70 470 40 {lab=b_p}
+N 430 100 390 100 {lab=g5}
+N 470 130 470 160 {lab=tail}
+N 470 100 510 100 {lab=vss}
+C {lab_pin.sym} 470 40 3 0 {name=l85 lab=b_p}
+C {lab_pin.sym} 390 100 0 0 {name=l86 lab=g5}
+C {lab_pin.sym} 470 160 1 0 {name=l87 lab=tail}
+C {lab_pin.sym} 510 100 2 0 {name=l88 lab=vss}
+T {small pair, switches fully
+at 0.3 V between the gates} 200 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 350 0 0 {name=M6 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 370 320 370 290 {lab=tail}
+N 330 350 290 350 {lab=ib_lo}
+N 370 380 370 410 {lab=vss}
+N 370 350 410 350 {lab=vss}
+C {lab_pin.sym} 370 290 3 0 {name=l89 lab=tail}
+C {lab_pin.sym} 290 350 0 0 {name=l90 lab=ib_lo}
+C {lab_pin.sym} 370 410 1 0 {name=l91 lab=vss}
+C {lab_pin.sym} 410 350 2 0 {name=l92 lab=vss}
+T {tail 0.4 mA, 4 x reference} 290 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=ML4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 270 -330 270 -360 {lab=vdd}
+N 270 -270 270 -240 {lab=b_n}
+N 230 -300 190 -300 {lab=cm}
+N 270 -300 310 -300 {lab=vdd}
+C {lab_pin.sym} 270 -360 3 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 270 -240 1 0 {name=l94 lab=b_n}
+C {lab_pin.sym} 190 -300 0 0 {name=l95 lab=cm}
+C {lab_pin.sym} 310 -300 2 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -300 0 0 {name=ML5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 470 -330 470 -360 {lab=vdd}
+N 470 -270 470 -240 {lab=b_p}
+N 430 -300 390 -300 {lab=cm}
+N 470 -300 510 -300 {lab=vdd}
+C {lab_pin.sym} 470 -360 3 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 470 -240 1 0 {name=l98 lab=b_p}
+C {lab_pin.sym} 390 -300 0 0 {name=l99 lab=cm}
+C {lab_pin.sym} 510 -300 2 0 {name=l100 lab=vdd}
+T {diodes for the common mode only,
+they sink the pair's 2 fLO ripple} 200 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RS4 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 600 -330 600 -360 {lab=b_p}
+N 600 -270 600 -240 {lab=cm}
+C {lab_pin.sym} 600 -360 3 0 {name=l101 lab=b_p}
+C {lab_pin.sym} 600 -240 1 0 {name=l102 lab=cm}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RS5 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 700 -330 700 -360 {lab=b_n}
+N 700 -270 700 -240 {lab=cm}
+C {lab_pin.sym} 700 -360 3 0 {name=l103 lab=b_n}
+C {lab_pin.sym} 700 -240 1 0 {name=l104 lab=cm}
+T {6.3 kohm common-mode sense} 580 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=RL4 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 600 20 600 -10 {lab=vdd}
+N 600 80 600 110 {lab=b_n}
+C {lab_pin.sym} 600 -10 3 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 600 110 1 0 {name=l106 lab=b_n}
+C {sg13g2_pr/rppd.sym} 700 50 0 0 {name=RL5 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 700 20 700 -10 {lab=vdd}
+N 700 80 700 110 {lab=b_p}
+C {lab_pin.sym} 700 -10 3 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 700 110 1 0 {name=l108 lab=b_p}
+T {1.6 kohm, carry most of
+the DC, pair drains 0.87 V
+(losplit_op, tt)} 580 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CN4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N 900 -180 900 -210 {lab=b_p}
+N 900 -120 900 -90 {lab=gn_p}
+C {lab_pin.sym} 900 -210 3 0 {name=l109 lab=b_p}
+C {lab_pin.sym} 900 -90 1 0 {name=l110 lab=gn_p}
+C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=CP4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N 1000 -180 1000 -210 {lab=b_p}
+N 1000 -120 1000 -90 {lab=gp_p}
+C {lab_pin.sym} 1000 -210 3 0 {name=l111 lab=b_p}
+C {lab_pin.sym} 1000 -90 1 0 {name=l112 lab=gp_p}
+T {154 fF, split gates} 880 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RF4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 900 270 900 240 {lab=lo_n}
+N 900 330 900 360 {lab=gn_p}
+C {lab_pin.sym} 900 240 3 0 {name=l113 lab=lo_n}
+C {lab_pin.sym} 900 360 1 0 {name=l114 lab=gn_p}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RP4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1000 270 1000 240 {lab=bias_q}
+N 1000 330 1000 360 {lab=gp_p}
+C {lab_pin.sym} 1000 240 3 0 {name=l115 lab=bias_q}
+C {lab_pin.sym} 1000 360 1 0 {name=l116 lab=gp_p}
+T {21 kohm: NMOS self-biased
+from its output, PMOS
+from the reference} 880 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -200 0 0 {name=MQ4 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1170 -230 1170 -260 {lab=vdd}
+N 1170 -170 1170 -140 {lab=lo_n}
+N 1130 -200 1090 -200 {lab=gp_p}
+N 1170 -200 1210 -200 {lab=vdd}
+C {lab_pin.sym} 1170 -260 3 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 1170 -140 1 0 {name=l118 lab=lo_n}
+C {lab_pin.sym} 1090 -200 0 0 {name=l119 lab=gp_p}
+C {lab_pin.sym} 1210 -200 2 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 150 0 0 {name=MN4 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1170 120 1170 90 {lab=lo_n}
+N 1130 150 1090 150 {lab=gn_p}
+N 1170 180 1170 210 {lab=vss}
+N 1170 150 1210 150 {lab=vss}
+C {lab_pin.sym} 1170 90 3 0 {name=l121 lab=lo_n}
+C {lab_pin.sym} 1090 150 0 0 {name=l122 lab=gn_p}
+C {lab_pin.sym} 1170 210 1 0 {name=l123 lab=vss}
+C {lab_pin.sym} 1210 150 2 0 {name=l124 lab=vss}
+T {0.4 mA idle, 16 x reference} 1090 -300 0 0 0.2 0.2 {}
+T {L = 0.25 um for a lower
+threshold, output near
+mid-supply (losplit_op)} 1090 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 -150 0 0 {name=CN5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N 1350 -180 1350 -210 {lab=b_n}
+N 1350 -120 1350 -90 {lab=gn_n}
+C {lab_pin.sym} 1350 -210 3 0 {name=l125 lab=b_n}
+C {lab_pin.sym} 1350 -90 1 0 {name=l126 lab=gn_n}
+C {sg13g2_pr/cap_cmim.sym} 1450 -150 0 0 {name=CP5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N 1450 -180 1450 -210 {lab=b_n}
+N 1450 -120 1450 -90 {lab=gp_n}
+C {lab_pin.sym} 1450 -210 3 0 {name=l127 lab=b_n}
+C {lab_pin.sym} 1450 -90 1 0 {name=l128 lab=gp_n}
+T {as CN4 and CP4} 1330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1350 300 0 0 {name=RF5 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1350 270 1350 240 {lab=lo_p}
+N 1350 330 1350 360 {lab=gn_n}
+C {lab_pin.sym} 1350 240 3 0 {name=l129 lab=lo_p}
+C {lab_pin.sym} 1350 360 1 0 {name=l130 lab=gn_n}
+C {sg13g2_pr/rppd.sym} 1450 300 0 0 {name=RP5 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1450 270 1450 240 {lab=bias_q}
+N 1450 330 1450 360 {lab=gp_n}
+C {lab_pin.sym} 1450 240 3 0 {name=l131 lab=bias_q}
+C {lab_pin.sym} 1450 360 1 0 {name=l132 lab=gp_n}
+T {as RF4 and RP4} 1330 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MQ5 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1620 -230 1620 -260 {lab=vdd}
+N 1620 -170 1620 -140 {lab=lo_p}
+N 1580 -200 1540 -200 {lab=gp_n}
+N 1620 -200 1660 -200 {lab=vdd}
+C {lab_pin.sym} 1620 -260 3 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 1620 -140 1 0 {name=l134 lab=lo_p}
+C {lab_pin.sym} 1540 -200 0 0 {name=l135 lab=gp_n}
+C {lab_pin.sym} 1660 -200 2 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MN5 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1620 120 1620 90 {lab=lo_p}
+N 1580 150 1540 150 {lab=gn_n}
+N 1620 180 1620 210 {lab=vss}
+N 1620 150 1660 150 {lab=vss}
+C {lab_pin.sym} 1620 90 3 0 {name=l137 lab=lo_p}
+C {lab_pin.sym} 1540 150 0 0 {name=l138 lab=gn_n}
+C {lab_pin.sym} 1620 210 1 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1660 150 2 0 {name=l140 lab=vss}
+T {same as MQ4 and MN4} 1540 230 0 0 0.2 0.2 {}

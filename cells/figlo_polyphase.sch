@@ -35,19 +35,20 @@ C {iopin.sym} -440 360 2 0 {name=p7 lab=vss}
 C {lab_pin.sym} -60 -240 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} -60 -40 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -60 160 0 0 {name=l3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -240 -300 3 0 {name=C0 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 -270 2 1 {name=R0 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 0 -70 2 1 {name=C90 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -240 -100 3 0 {name=R90 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -240 100 3 0 {name=C180 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 130 2 1 {name=R180 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 0 330 2 1 {name=C270 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
-T {45 fF, buffer input near 10 fF} -330 -340 0 0 0.2 0.2 {}
-T {1.35 kohm, RC 61 ps} 100 -260 0 0 0.2 0.2 {}
-T {1.35 kohm, RC 61 ps} -330 -140 0 0 0.2 0.2 {}
-T {45 fF} 100 -60 0 0 0.2 0.2 {}
-T {45 fF} -330 60 0 0 0.2 0.2 {}
-T {1.35 kohm} 100 140 0 0 0.2 0.2 {}
-T {1.35 kohm} -330 260 0 0 0.2 0.2 {}
-T {45 fF} 100 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -240 300 3 0 {name=R270 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -240 -300 3 0 {name=C0 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -270 2 1 {name=R0 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 -70 2 1 {name=C90 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -240 -100 3 0 {name=R90 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -240 100 3 0 {name=C180 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 130 2 1 {name=R180 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 330 2 1 {name=C270 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {55 fF, about twice the buffer
+input and its wire} -330 -340 0 0 0.2 0.2 {}
+T {1.1 kohm, pole at 2.6 GHz at tt} 100 -260 0 0 0.2 0.2 {}
+T {1.1 kohm, pole at 2.6 GHz at tt} -330 -140 0 0 0.2 0.2 {}
+T {55 fF} 100 -60 0 0 0.2 0.2 {}
+T {55 fF} -330 60 0 0 0.2 0.2 {}
+T {1.1 kohm} 100 140 0 0 0.2 0.2 {}
+T {1.1 kohm} -330 260 0 0 0.2 0.2 {}
+T {55 fF} 100 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -240 300 3 0 {name=R270 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -1,32 +1,26 @@
-LO splitter in the LO path at 0 dBm
+LO splitter and polyphase into the buffer inputs
 .include $ROOT/build/figlo_losplit.spice
 .include $ROOT/build/figlo_polyphase.spice
-.include $ROOT/build/figlo_lobuf.spice
-.include $ROOT/build/figlo_quad.spice
 
-* supplies, one source per block
+.param level_db=0
+
+* supplies
 vsplit vdd_split 0 {vdd}
-vbuf0 vdd_buf0 0 {vdd}
-vbuf1 vdd_buf1 0 {vdd}
-vbuf2 vdd_buf2 0 {vdd}
-vbuf3 vdd_buf3 0 {vdd}
-vgate vdd_gate 0 {vdd}
 vbias vdd_bias 0 {vdd}
 ibias vdd_bias ib_lo 100u
 
-* LO source, 0 dBm available from 50 ohm
-vlo src 0 dc 0 sin(0 0.6325 2.6e9)
+* LO source, available power level_db dBm from 50 ohm
+vlo src 0 dc 0 sin(0 {0.6325*pwr(10, level_db/20)} 2.6e9)
 rsrc src lo_in 50
 
 xsplit lo_in lo_p lo_n ib_lo vdd_split 0 figlo_losplit
 xpoly lo_p lo_n ph0 ph90 ph180 ph270 0 figlo_polyphase
-xbuf0 ph0 lo0 vdd_buf0 0 figlo_lobuf
-xbuf1 ph90 lo90 vdd_buf1 0 figlo_lobuf
-xbuf2 ph180 lo180 vdd_buf2 0 figlo_lobuf
-xbuf3 ph270 lo270 vdd_buf3 0 figlo_lobuf
 
-* quad as the gate load, tails and outputs at vdd
-xquad vdd_gate vdd_gate lo0 lo90 lo180 lo270 vdd_gate vdd_gate vdd_gate 0 figlo_quad
+* buffer inputs, an AC-coupled slicer of about 25 fF each
+cbuf0 ph0 0 25f
+cbuf90 ph90 0 25f
+cbuf180 ph180 0 25f
+cbuf270 ph270 0 25f
 
 * channel wire estimates
 cw_lo_in lo_in 0 10f
@@ -36,68 +30,102 @@ cw_ph0 ph0 0 5f
 cw_ph90 ph90 0 5f
 cw_ph180 ph180 0 5f
 cw_ph270 ph270 0 5f
-cw_lo0 lo0 0 20f
-cw_lo90 lo90 0 20f
-cw_lo180 lo180 0 20f
-cw_lo270 lo270 0 20f
 
-.tran 2.5p 40n 0 2.5p
+.tran 2.5p 30n 0 2.5p
 .save v(src) v(lo_in) v(lo_p) v(lo_n) v(ph0) v(ph90) v(ph180) v(ph270)
-.save v(xbuf0.gate_n1) v(xbuf0.stage1) v(xbuf0.gate_n2) v(xbuf0.stage2) v(xbuf0.gate3) v(xbuf0.stage3) v(xbuf0.stage4)
-.save v(xbuf1.gate_n1) v(xbuf1.stage1) v(xbuf1.gate_n2) v(xbuf1.stage2) v(xbuf1.gate3) v(xbuf1.stage3) v(xbuf1.stage4)
-.save v(xsplit.out1) v(xsplit.out3) v(xsplit.gate_p) v(xsplit.gate_n) v(xsplit.tail)
-.save v(lo0) v(lo90) v(lo180) v(lo270) v(vdd_split)
-.save i(vsplit) i(vbuf0) i(vbuf1) i(vbuf2) i(vbuf3) i(vbias)
+.save v(xsplit.out1) v(xsplit.out3) v(xsplit.b_p) v(xsplit.b_n) v(xsplit.tail)
+.save i(vsplit) i(vbias)
 
 .control
 run
 linearize
 let f = 2.6e9
-let first = 8000
-let last = 15999
+let first = 4000
+let last = 11999
 let tw = time[first,last]
 let cw = cos(2*pi*f*tw)
 let sw = sin(2*pi*f*tw)
 let c2 = cos(4*pi*f*tw)
 let s2 = sin(4*pi*f*tw)
-let vd = v(vdd_split)[0]
-let half = vd/2
+let c3 = cos(6*pi*f*tw)
+let s3 = sin(6*pi*f*tw)
 
-* fundamental and second harmonic of the analog nodes
-foreach node xsplit.out1 xsplit.out3 xsplit.gate_p xsplit.gate_n xsplit.tail lo_p lo_n ph0 ph90 ph180 ph270
+* fundamental, phase, second and third harmonic of each node
+foreach node xsplit.out1 xsplit.out3 xsplit.b_p xsplit.b_n xsplit.tail lo_p lo_n ph0 ph90 ph180 ph270
   let x = v($node)[first,last]
-  let a1 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
-  let a2 = 2*sqrt(mean(x*c2)^2 + mean(x*s2)^2)
-  let h2 = a2/a1
-  echo "amp $node fund $&a1 second $&a2 ratio $&h2"
+  let re = mean(x*cw)
+  let im = -mean(x*sw)
+  let a1 = 2*sqrt(re^2 + im^2)
+  let ph = 180/pi*atan(im/re) + 180*(re lt 0)
+  let h2 = 2*sqrt(mean(x*c2)^2 + mean(x*s2)^2)/a1
+  let h3 = 2*sqrt(mean(x*c3)^2 + mean(x*s3)^2)/a1
+  let dc = mean(x)
+  let bottom = vecmin(x)
+  let top = vecmax(x)
+  echo "amp $node fund $&a1 phase $&ph second $&h2 third $&h3 mean $&dc min $&bottom max $&top"
 end
 
-* common-mode and differential parts of the splitter output
+* phasors of the four outputs
+let x = v(ph0)[first,last]
+let p0 = 180/pi*atan(-mean(x*sw)/mean(x*cw)) + 180*(mean(x*cw) lt 0)
+let a0 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(ph90)[first,last]
+let p1 = 180/pi*atan(-mean(x*sw)/mean(x*cw)) + 180*(mean(x*cw) lt 0)
+let a1 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(ph180)[first,last]
+let p2 = 180/pi*atan(-mean(x*sw)/mean(x*cw)) + 180*(mean(x*cw) lt 0)
+let a2 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(ph270)[first,last]
+let p3 = 180/pi*atan(-mean(x*sw)/mean(x*cw)) + 180*(mean(x*cw) lt 0)
+let a3 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+
+* steps between neighbouring phases, each folded into 0 to 360 degrees
+let d01 = p0 - p1
+let d01 = d01 - 360*floor(d01/360)
+let d12 = p1 - p2
+let d12 = d12 - 360*floor(d12/360)
+let d23 = p2 - p3
+let d23 = d23 - 360*floor(d23/360)
+let d30 = p3 - p0
+let d30 = d30 - 360*floor(d30/360)
+let e01 = abs(d01 - 90)
+let e12 = abs(d12 - 90)
+let e23 = abs(d23 - 90)
+let e30 = abs(d30 - 90)
+let quad = e01
+let quad = quad + (e12 - quad)*(e12 gt quad)
+let quad = quad + (e23 - quad)*(e23 gt quad)
+let quad = quad + (e30 - quad)*(e30 gt quad)
+echo "steps 0-90 $&d01 90-180 $&d12 180-270 $&d23 270-0 $&d30"
+echo "quadrature_error_deg $&quad"
+
+* amplitude spread, largest over smallest less one
+let amax = a0
+let amax = amax + (a1 - amax)*(a1 gt amax)
+let amax = amax + (a2 - amax)*(a2 gt amax)
+let amax = amax + (a3 - amax)*(a3 gt amax)
+let amin = a0
+let amin = amin + (a1 - amin)*(a1 lt amin)
+let amin = amin + (a2 - amin)*(a2 lt amin)
+let amin = amin + (a3 - amin)*(a3 lt amin)
+let spread = 100*(amax/amin - 1)
+echo "amplitude min $&amin max $&amax spread_pct $&spread"
+
+* balance of lo_p against lo_n
+let x = v(lo_p)[first,last]
+let pp = 180/pi*atan(-mean(x*sw)/mean(x*cw)) + 180*(mean(x*cw) lt 0)
+let ap = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(lo_n)[first,last]
+let pn = 180/pi*atan(-mean(x*sw)/mean(x*cw)) + 180*(mean(x*cw) lt 0)
+let an = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let dpn = pp - pn
+let dpn = dpn - 360*floor(dpn/360) - 180
+let ratio = ap/an
+echo "balance phase_error_deg $&dpn amplitude_ratio $&ratio"
 let ycm = (v(lo_p)[first,last] + v(lo_n)[first,last])/2
-let ydm = v(lo_p)[first,last] - v(lo_n)[first,last]
 let cm1 = 2*sqrt(mean(ycm*cw)^2 + mean(ycm*sw)^2)
 let cm2 = 2*sqrt(mean(ycm*c2)^2 + mean(ycm*s2)^2)
-let dm1 = 2*sqrt(mean(ydm*cw)^2 + mean(ydm*sw)^2)
-let dm2 = 2*sqrt(mean(ydm*c2)^2 + mean(ydm*s2)^2)
 echo "output common fund $&cm1 second $&cm2"
-echo "output differential fund $&dm1 second $&dm2"
-
-* swing limits of the pair
-foreach node lo_p lo_n xsplit.tail xsplit.gate_p xsplit.gate_n
-  let x = v($node)[first,last]
-  let top = vecmax(x)
-  let bottom = vecmin(x)
-  let dc = mean(x)
-  echo "range $node min $&bottom max $&top mean $&dc"
-end
-
-* gain of each stage of the I and Q buffers at the LO fundamental
-foreach node xbuf0.gate_n1 xbuf0.stage1 xbuf0.gate_n2 xbuf0.stage2 xbuf0.gate3 xbuf0.stage3 xbuf0.stage4 xbuf1.gate_n1 xbuf1.stage1 xbuf1.gate_n2 xbuf1.stage2 xbuf1.gate3 xbuf1.stage3 xbuf1.stage4
-  let x = v($node)[first,last]
-  let a1 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
-  let dc = mean(x)
-  echo "stage $node fund $&a1 mean $&dc"
-end
 
 * input match from port voltage and current
 let vp = v(lo_in)[first,last]
@@ -109,39 +137,12 @@ let iim = -mean(ip*sw)
 let den = ire^2 + iim^2
 let zre = (vre*ire + vim*iim)/den
 let zim = (vim*ire - vre*iim)/den
-let gre = ((zre-50)*(zre+50) + zim^2)/((zre+50)^2 + zim^2)
-let gim = (zim*(zre+50) - (zre-50)*zim)/((zre+50)^2 + zim^2)
-let s11 = 10*log10(gre^2 + gim^2)
+let s11 = 10*log10(((zre-50)^2 + zim^2)/((zre+50)^2 + zim^2))
 echo "s11 zin $&zre $&zim s11_db $&s11"
 
-* low time, phase and 20-80% edges of each gate
-foreach node lo0 lo90 lo180 lo270
-  let x = v($node)[first,last]
-  let low = mean(x lt half)
-  let pre = mean(x*cw)
-  let pim = -mean(x*sw)
-  let ph = 180/pi*atan(pim/pre)
-  let ph = ph + 180*(pre lt 0)
-  let top = vecmax(x)
-  let bottom = vecmin(x)
-  echo "gate $node low $&low phase $&ph max $&top min $&bottom"
-  let lv = 0.2*vd
-  let hv = 0.8*vd
-  meas tran fa when v($node)=$&hv fall=1 td=30n
-  meas tran fb when v($node)=$&lv fall=1 td=30n
-  meas tran ra when v($node)=$&lv rise=1 td=30n
-  meas tran rb when v($node)=$&hv rise=1 td=30n
-  let tf = fb - fa
-  let tr = rb - ra
-  echo "edge $node fall $&tf rise $&tr"
-end
-
-* supply current per block over the window
-foreach src vsplit vbuf0 vbuf1 vbuf2 vbuf3 vbias
-  let ix = -mean(i($src)[first,last])
-  echo "current $src $&ix"
-end
-let itotal = -mean(i(vsplit)[first,last]) - mean(i(vbuf0)[first,last]) - mean(i(vbuf1)[first,last]) - mean(i(vbuf2)[first,last]) - mean(i(vbuf3)[first,last]) - mean(i(vbias)[first,last])
-echo "current total $&itotal"
+* supply current over the window
+let isplit = -mean(i(vsplit)[first,last])
+let ibench = -mean(i(vbias)[first,last])
+echo "current splitter $&isplit bench_bias $&ibench"
 .endc
 .end
