@@ -190,7 +190,7 @@ N -600 330 -600 360 {lab=gate_cs}
 C {lab_pin.sym} -600 240 3 0 {name=l63 lab=gate_cg}
 C {lab_pin.sym} -600 360 1 0 {name=l64 lab=gate_cs}
 T {21 kohm} -620 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MCS l=0.13u w=9.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MCS l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -380 270 -380 240 {lab=out3}
 N -420 300 -460 300 {lab=gate_cs}
 N -380 330 -380 360 {lab=vss}
@@ -199,7 +199,7 @@ C {lab_pin.sym} -380 240 3 0 {name=l65 lab=out3}
 C {lab_pin.sym} -460 300 0 0 {name=l66 lab=gate_cs}
 C {lab_pin.sym} -380 360 1 0 {name=l67 lab=vss}
 C {lab_pin.sym} -340 300 2 0 {name=l68 lab=vss}
-T {common source, 1.19 x MCG
+T {common source, 1.25 x MCG
 for the common gate's body gain} -460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -150 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -300 -180 -300 -210 {lab=vdd}
@@ -213,6 +213,14 @@ C {lab_pin.sym} -200 -210 3 0 {name=l71 lab=vdd}
 C {lab_pin.sym} -200 -90 1 0 {name=l72 lab=out3}
 T {1.1 kohm loads,
 equal on both sides} -320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=CT model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+N -300 70 -300 40 {lab=out1}
+N -300 130 -300 160 {lab=vss}
+C {lab_pin.sym} -300 40 3 0 {name=l141 lab=out1}
+C {lab_pin.sym} -300 160 1 0 {name=l142 lab=vss}
+T {2.1 fF, the smallest plate, evens
+the common gate's phase with
+the common source's Miller path} -320 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 N 0 -180 0 -210 {lab=out1}
 N 0 -120 0 -90 {lab=g4}
@@ -255,7 +263,7 @@ C {lab_pin.sym} 470 160 1 0 {name=l87 lab=tail}
 C {lab_pin.sym} 510 100 2 0 {name=l88 lab=vss}
 T {small pair, switches fully
 at 0.3 V between the gates} 200 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 350 0 0 {name=M6 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 350 0 0 {name=M6 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 370 320 370 290 {lab=tail}
 N 330 350 290 350 {lab=ib_lo}
 N 370 380 370 410 {lab=vss}
@@ -264,7 +272,7 @@ C {lab_pin.sym} 370 290 3 0 {name=l89 lab=tail}
 C {lab_pin.sym} 290 350 0 0 {name=l90 lab=ib_lo}
 C {lab_pin.sym} 370 410 1 0 {name=l91 lab=vss}
 C {lab_pin.sym} 410 350 2 0 {name=l92 lab=vss}
-T {tail 0.4 mA, 4 x reference} 290 430 0 0 0.2 0.2 {}
+T {tail 0.8 mA, 8 x reference} 290 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=ML4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 270 -330 270 -360 {lab=vdd}
 N 270 -270 270 -240 {lab=b_n}
@@ -285,28 +293,28 @@ C {lab_pin.sym} 390 -300 0 0 {name=l99 lab=cm}
 C {lab_pin.sym} 510 -300 2 0 {name=l100 lab=vdd}
 T {diodes for the common mode only,
 they sink the pair's 2 fLO ripple} 200 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RS4 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RS4 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 -330 600 -360 {lab=b_p}
 N 600 -270 600 -240 {lab=cm}
 C {lab_pin.sym} 600 -360 3 0 {name=l101 lab=b_p}
 C {lab_pin.sym} 600 -240 1 0 {name=l102 lab=cm}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RS5 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RS5 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 700 -330 700 -360 {lab=b_n}
 N 700 -270 700 -240 {lab=cm}
 C {lab_pin.sym} 700 -360 3 0 {name=l103 lab=b_n}
 C {lab_pin.sym} 700 -240 1 0 {name=l104 lab=cm}
-T {6.3 kohm common-mode sense} 580 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=RL4 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8.4 kohm common-mode sense} 580 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=RL4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 20 600 -10 {lab=vdd}
 N 600 80 600 110 {lab=b_n}
 C {lab_pin.sym} 600 -10 3 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 600 110 1 0 {name=l106 lab=b_n}
-C {sg13g2_pr/rppd.sym} 700 50 0 0 {name=RL5 w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 50 0 0 {name=RL5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 700 20 700 -10 {lab=vdd}
 N 700 80 700 110 {lab=b_p}
 C {lab_pin.sym} 700 -10 3 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 700 110 1 0 {name=l108 lab=b_p}
-T {1.6 kohm, carry most of
+T {1.4 kohm, carry most of
 the DC, pair drains 0.87 V
 (losplit_op, tt)} 580 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CN4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
