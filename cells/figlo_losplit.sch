@@ -7,7 +7,7 @@ E {}
 T {Terminated LO input, balun, limiting pair and push-pull drive} -1900 -620 0 0 0.4 0.4 {}
 T {bias mirrors and replicas} -1880 -520 0 0 0.3 0.3 {}
 T {termination and common-gate, common-source balun} -780 -520 0 0 0.3 0.3 {}
-T {limiting pair, common-mode diode load} 0 -520 0 0 0.3 0.3 {}
+T {limiting pair} 0 -520 0 0 0.3 0.3 {}
 T {class-AB push-pull drive} 860 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -400 0 0 {name=p1 lab=lo_in}
 C {opin.sym} 1800 -400 0 0 {name=p2 lab=lo_p}
@@ -103,7 +103,7 @@ C {lab_pin.sym} -1060 -300 0 0 {name=l33 lab=bias_q}
 C {lab_pin.sym} -940 -300 2 0 {name=l34 lab=vdd}
 T {push-pull reference,
 1/16 of MQ4 and MQ5} -1060 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 0 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 0 0 0 {name=MR l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1380 -30 -1380 -60 {lab=bias_g}
 N -1420 0 -1460 0 {lab=bias_g}
 N -1380 30 -1380 60 {lab=replica}
@@ -114,12 +114,12 @@ C {lab_pin.sym} -1380 60 1 0 {name=l37 lab=replica}
 C {lab_pin.sym} -1340 0 2 0 {name=l38 lab=vss}
 T {pair replica at the
 pair's current density} -1480 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1300 150 0 0 {name=RR w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1300 150 0 0 {name=RR w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -1300 120 -1300 90 {lab=replica}
 N -1300 180 -1300 210 {lab=vss}
 C {lab_pin.sym} -1300 90 3 0 {name=l39 lab=replica}
 C {lab_pin.sym} -1300 210 1 0 {name=l40 lab=vss}
-T {6.3 kohm, 0.16 V
+T {7.3 kohm, 0.2 V
 of tail headroom} -1280 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1150 0 0 0 {name=MRC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1130 -30 -1130 -60 {lab=gate_cg}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 470 160 1 0 {name=l87 lab=tail}
 C {lab_pin.sym} 510 100 2 0 {name=l88 lab=vss}
 T {small pair, switches fully
 at 0.3 V between the gates} 200 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 350 0 0 {name=M6 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 350 0 0 {name=M6 l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 370 320 370 290 {lab=tail}
 N 330 350 290 350 {lab=ib_lo}
 N 370 380 370 410 {lab=vss}
@@ -272,38 +272,7 @@ C {lab_pin.sym} 370 290 3 0 {name=l89 lab=tail}
 C {lab_pin.sym} 290 350 0 0 {name=l90 lab=ib_lo}
 C {lab_pin.sym} 370 410 1 0 {name=l91 lab=vss}
 C {lab_pin.sym} 410 350 2 0 {name=l92 lab=vss}
-T {tail 0.8 mA, 8 x reference} 290 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=ML4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 270 -330 270 -360 {lab=vdd}
-N 270 -270 270 -240 {lab=b_n}
-N 230 -300 190 -300 {lab=cm}
-N 270 -300 310 -300 {lab=vdd}
-C {lab_pin.sym} 270 -360 3 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 270 -240 1 0 {name=l94 lab=b_n}
-C {lab_pin.sym} 190 -300 0 0 {name=l95 lab=cm}
-C {lab_pin.sym} 310 -300 2 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -300 0 0 {name=ML5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 470 -330 470 -360 {lab=vdd}
-N 470 -270 470 -240 {lab=b_p}
-N 430 -300 390 -300 {lab=cm}
-N 470 -300 510 -300 {lab=vdd}
-C {lab_pin.sym} 470 -360 3 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 470 -240 1 0 {name=l98 lab=b_p}
-C {lab_pin.sym} 390 -300 0 0 {name=l99 lab=cm}
-C {lab_pin.sym} 510 -300 2 0 {name=l100 lab=vdd}
-T {diodes for the common mode only,
-they sink the pair's 2 fLO ripple} 200 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RS4 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 600 -330 600 -360 {lab=b_p}
-N 600 -270 600 -240 {lab=cm}
-C {lab_pin.sym} 600 -360 3 0 {name=l101 lab=b_p}
-C {lab_pin.sym} 600 -240 1 0 {name=l102 lab=cm}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RS5 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 700 -330 700 -360 {lab=b_n}
-N 700 -270 700 -240 {lab=cm}
-C {lab_pin.sym} 700 -360 3 0 {name=l103 lab=b_n}
-C {lab_pin.sym} 700 -240 1 0 {name=l104 lab=cm}
-T {8.4 kohm common-mode sense} 580 -200 0 0 0.2 0.2 {}
+T {tail 0.6 mA, 6 x reference} 290 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=RL4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 20 600 -10 {lab=vdd}
 N 600 80 600 110 {lab=b_n}
@@ -314,8 +283,8 @@ N 700 20 700 -10 {lab=vdd}
 N 700 80 700 110 {lab=b_p}
 C {lab_pin.sym} 700 -10 3 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 700 110 1 0 {name=l108 lab=b_p}
-T {1.4 kohm, carry most of
-the DC, pair drains 0.87 V
+T {1.4 kohm loads,
+pair drains 0.78 V
 (losplit_op, tt)} 580 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=CN4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 N 900 -180 900 -210 {lab=b_p}
