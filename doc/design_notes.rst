@@ -197,6 +197,147 @@ Duty-cycle loop, second attempt
    is absent is the remaining idea; the break-before-make window stays open
    (doc/design_review.rst, DR1).
 
+LO splitter at 3 mA
+-------------------
+
+The splitter terminates the LO port in two rppd resistors (RT1 and RT2, 35
+and 25 ohm) behind the DC block. The tap between them drives a common-gate
+device (MCG) and, through CC, a common-source device (MCS), so out1 and out3
+carry the LO in antiphase. A small NMOS pair (M4, M5, 0.6 mA tail) limits
+the difference of out1 and out3 and drops their common mode. Two class-AB
+push-pull stages (MN4 with MQ4, MN5 with MQ5) then drive lo_n and lo_p. Each
+NMOS gate is self-biased from its own output and each PMOS gate takes a
+mirrored bias, so each stage draws a set 0.4 mA at idle at every corner.
+
+Hand analysis
+~~~~~~~~~~~~~
+
+Each polyphase output is one RC section of lo_p or lo_n loaded by the
+buffer's input. With C the series or shunt capacitor, R its resistor,
+C_L = 30 fF (25 fF of buffer input and 5 fF of wire) and tau = 2 pi f R C,
+the high-pass output is tau / |1 + j tau (1 + C_L/C)| of lo_p and the
+low-pass output 1 / |1 + j tau (1 + C_L/C)|. Their ratio is exactly j tau
+whatever the load, so the quadrature holds by structure and the amplitude
+ratio is tau. The rppd sheet and the cap_cmim area capacitance both move by
+10% at the wcs and bcs corners, so tau is 1.0 at tt, 1.20 to 1.23 at ss_hot
+and ss_cold and 0.80 at ff_cold. With C = 55 fF the weakest output is the
+low-pass one at ss (0.48 of lo_p) and the high-pass one at ff_cold (0.49).
+For 0.18 V at the buffer with the LO 3 dB weak, lo_p must reach 0.375 V
+peak at ss_cold, and 0.52 V for 0.25 V at 0 dBm.
+
+At the pole the two sections load lo_p with (1 + j)/X, where
+X = 1/(2 pi f C) = 1.11 kohm, and the drains and wire at lo_p add about
+j 0.5 mS. The splitter must therefore deliver about 0.52 V times 1.7 mS, or
+0.9 mA peak, into each side. These are the floors:
+
+* A class-A pair delivers at most 0.64 of its tail at the fundamental to each
+  side, so 1.4 mA of tail and a 1 V peak-to-peak swing per side, which a
+  pair over its tail cannot reach on 1.08 V.
+* A push-pull stage draws about I/pi from the supply for a peak current I,
+  0.29 mA per side, plus the idle current that keeps its gain at ss_cold
+  (0.32 mA there, 0.4 mA at tt).
+* The former active match carried the port's whole 6.3 mA peak in the
+  common-gate and mirrored common-source devices, at least 6.3/pi = 2.0 mA
+  each at 0 dBm, before the pair.
+
+The load cuts that bring the splitter to 3 mA are the passive termination
+(the port's power is absorbed by RT1 and RT2, and the balun sees only the
+tap), the push-pull drive in place of a class-A pair at the polyphase, a
+polyphase capacitor of about twice the buffer load (a larger one wastes
+less signal but its admittance grows faster than the gain), and the
+buffers' 25 fF inputs. The floor of this structure is about 2.3 mA at tt:
+1.1 mA in the push-pull stages, 0.6 mA in the pair, 0.5 mA in the balun
+and 0.15 mA of bias. The splitter draws 2.25 mA idle and 2.41 mA with the
+LO at 0 dBm at tt (losplit_op and losplit_path, tt, schematic).
+
+Results
+~~~~~~~
+
+Runs: ``tclsh scripts/blocksim.tcl sim/lo/losplit_path.sp CORNER
+level_db=LEVEL``, schematic, with each buffer input modelled as 25 fF and
+5 fF of wire. The amplitude is the smallest fundamental of ph0 to ph270,
+the spread the largest over the smallest, the second harmonic the largest
+of the four outputs, the balance the phase error of lo_p against lo_n, and
+the current the splitter's supply without the 0.1 mA of ib_lo.
+
+=========  =====  =========  ==========  =========  ===========  =========  ========  =========
+Corner     LO     Amplitude  Spread      Quadrature Second       Balance    S11       Current
+=========  =====  =========  ==========  =========  ===========  =========  ========  =========
+tt         0      0.265 V    1.8%        0.25 deg   3.4%         0.23 deg   -16.4 dB  2.41 mA
+tt         -3     0.246 V    1.7%        0.26 deg   2.3%         0.24 deg   -16.4 dB  2.35 mA
+ss_hot     0      0.200 V    19.6%       0.10 deg   6.3%         0.08 deg   -16.0 dB  2.10 mA
+ss_hot     -3     0.181 V    19.6%       0.18 deg   5.0%         0.16 deg   -16.0 dB  2.05 mA
+ss_cold    0      0.230 V    18.1%       0.20 deg   9.2%         0.18 deg   -15.8 dB  2.09 mA
+ss_cold    -3     0.220 V    18.3%       0.36 deg   7.9%         0.34 deg   -15.8 dB  2.03 mA
+ff_cold    0      0.273 V    25.4%       0.41 deg   8.2%         0.39 deg   -16.2 dB  2.72 mA
+ff_cold    -3     0.256 V    25.3%       0.35 deg   6.6%         0.33 deg   -16.2 dB  2.65 mA
+=========  =====  =========  ==========  =========  ===========  =========  ========  =========
+
+The splitter limits, so the amplitude moves little with the LO level. At
+0 dBm the outputs miss 0.25 V at ss_hot (0.200 V) and ss_cold (0.230 V),
+where lo_p reaches only 0.41 and 0.47 V against the 0.52 V above, because
+the push-pull stages clip against the 1.08 V supply. The spread of 18 to
+25% at the slow and fast corners is the tau of the corner, which no sizing
+of one RC stage removes: the all-pass connection of the same stage gives
+equal amplitudes but 2 atan(tau) - 90 degrees of quadrature error, 11
+degrees at ss. The second harmonic is common to lo_p and lo_n and comes
+from the push-pull stages' NMOS and PMOS asymmetry, with the high-pass
+branch raising it by about 1.26. It meets 5% at tt only.
+
+The LO port's S11 at 2.6 GHz was -10.95 dB at tt with the active match
+(losplit_path, tt, before this change) and is now -15.8 to -16.4 dB at every
+corner, set by the rppd termination and the 4.5 pF DC block in series.
+
+With the present buffers and the core as the load, the LO path starts in
+17.65 ns at tt and its gates' quadrature error reads 1.54 degrees (0.91 with
+the LO 3 dB weak, 1.81 with it 3 dB strong), against 3.4 degrees before
+(``signoff sim signoff/figlo.toml startup --corner tt``, schematic LO path).
+Those buffers load the polyphase more than 25 fF, so this run is a check
+that nothing broke, not a figure of the new path.
+
+Active match over the budget
+   The class-AB input stage matched the port with gm1 + gm2 of about 20 mS,
+   so at 0 dBm its common-gate device and the mirrored common-source device
+   each carried half-waves of the port's 6.3 mA peak, and the splitter drew
+   6.07 mA at tt (losplit_path, tt, with the former buffers). The port is
+   now terminated in rppd and the balun runs from a tap at 0.43 of the port
+   voltage.
+
+Pair driven from one gate
+   A trial that drove one gate of a pair from the terminated port and held
+   the other at AC ground gave 0.26 and 0.09 V at its drains, 175 degrees
+   apart (losplit_path, tt, trial netlist). The tail moves by half the
+   input, and its capacitance takes a common-mode current in quadrature. A
+   neutralizing capacitor from the driven gate to the far drain moved the
+   error between amplitude and phase without removing it. The balun now
+   makes both phases, and the pair only limits their difference.
+
+Push-pull output off centre
+   With MN4 and MN5 at L = 0.13 um the outputs idled at 0.69 V at tt and
+   0.71 V at ss_cold, so the PMOS side clipped first and the second
+   harmonic at ph0 read 10 to 16% (losplit_path, trial netlist). A 12 um by
+   0.25 um NMOS has a lower threshold and idles the outputs at 0.56 V at tt
+   and 0.60 V at ss_cold.
+
+Pair tail in triode
+   The pair replica first sat at a third of the pair's current density, so
+   bias_g was too low and M6 had 71 mV across it at tt and gave 0.53 mA for
+   0.8 mA (losplit_op, tt). MR is now 0.7 um wide over 7.3 kohm, and M6 at
+   6 times the reference gives 0.61 mA at tt and 0.59 mA at ss_cold with
+   0.18 and 0.14 V across it. At ss_cold bias_g sits 0.155 V under vdd and
+   MP2 is at the edge of saturation (21 uA for 25).
+
+Common-mode diodes without current
+   PMOS loads with their gates on the midpoint of the pair's outputs were
+   meant to sink the pair's common-mode ripple. Beside the rppd loads they
+   carried 1.5 uA at tt (losplit_op), so they did nothing and were removed.
+
+Balun phase
+   The common gate leads the common source, and lo_p and lo_n were 1.36
+   degrees from antiphase at ss_hot and 0.85 at tt (losplit_path). A 2.1 fF
+   cap_cmim, the smallest plate, on out1 brings the error to 0.08 to 0.39
+   degrees at the four corners.
+
 Drawn core
 ----------
 

@@ -94,38 +94,38 @@ buffers (LO source off, 100 uA into ib_lo).
 Device                     W/L (um)    tt                             ss_cold                        Region
 =========================  ==========  =============================  =============================  ==========================
 MB1 bias diode             10/0.5      100 uA, 0.441/0.441/0.186      100 uA, 0.506/0.506/0.154      saturation
-MB2 mirror                 2.5/0.5     24 uA, 0.441/0.712/0.180       21 uA, 0.506/0.536/0.147       saturation
-MB3 mirror                 10/0.5      103 uA, 0.441/0.519/0.186      91 uA, 0.506/0.331/0.154       saturation
-MR1 replica of M1          2/0.13      47 uA, 0.637/0.637/0.192       38 uA, 0.695/0.695/0.161       saturation
-MR2 replica of M2          2/0.13      25 uA, 0.555/0.555/0.166       21 uA, 0.628/0.628/0.137       saturation
-M1 common gate             28/0.13     403 uA, 0.559/0.798/0.162      334 uA, 0.632/0.733/0.137      saturation
-M2 common source, input    28/0.13     403 uA, 0.555/0.325/0.175      334 uA, 0.628/0.278/0.148      saturation
-M3 common source           28/0.13     618 uA, 0.555/1.083/0.176      497 uA, 0.628/0.978/0.149      saturation
-M4, M5 pair                48/0.13     1.40 mA, 0.635/0.599/0.201     1.35 mA, 0.716/0.443/0.186     saturation
-M6 tail                    260/0.5     2.79 mA, 0.441/0.249/0.196     2.70 mA, 0.506/0.194/0.164     saturation, 30 mV margin
-MP1 PMOS diode             16/0.5      24 uA, 0.488/0.488/0.162       21 uA, 0.544/0.544/0.130       saturation
-MP2 PMOS mirror            16/0.5      25 uA, 0.488/0.645/0.162       21 uA, 0.544/0.452/0.130       saturation
-MP3 PMOS mirror            32/0.5      47 uA, 0.488/0.316/0.162       38 uA, 0.544/0.170/0.130       saturation, 40 mV margin
-MPD load bias diode        4/0.13      103 uA, 0.681/0.681/0.263      91 uA, 0.749/0.749/0.221       saturation
-ML4, ML5 PMOS loads        48/0.13     1.02 mA, 0.681/0.352/0.256     0.92 mA, 0.749/0.443/0.214     saturation
+MB2 mirror                 5/0.5       54 uA, 0.441/0.637/0.186       49 uA, 0.506/0.469/0.154       saturation
+MB3 mirror                 5/0.5       52 uA, 0.441/0.519/0.186       46 uA, 0.506/0.330/0.154       saturation
+MR pair replica            0.7/0.13    26 uA, 0.701/0.701/0.225       21 uA, 0.758/0.758/0.194       saturation
+MRC balun replica          1/0.13      27 uA, 0.638/0.638/0.203       24 uA, 0.708/0.708/0.176       saturation
+MCG common gate            8/0.13      289 uA, 0.630/0.876/0.208      247 uA, 0.701/0.779/0.183      saturation
+MCS common source          10/0.13     389 uA, 0.638/0.773/0.214      336 uA, 0.708/0.678/0.190      saturation
+M4, M5 pair                6/0.13      303 uA, 0.712/0.614/0.240      293 uA, 0.787/0.511/0.223      saturation
+M6 tail                    60/0.5      605 uA, 0.441/0.176/0.196      585 uA, 0.506/0.138/0.164      edge of saturation
+MN4, MN5 push-pull         12/0.25     403 uA, 0.564/0.564/0.227      316 uA, 0.605/0.605/0.181      saturation
+MQ4, MQ5 push-pull         16/0.13     403 uA, 0.681/0.636/0.262      316 uA, 0.750/0.475/0.215      saturation
+MP1 PMOS diode             16/0.5      54 uA, 0.563/0.563/0.203       49 uA, 0.611/0.611/0.168       saturation
+MP2 PMOS mirror            8/0.5       26 uA, 0.563/0.312/0.203       21 uA, 0.611/0.155/0.168       edge of saturation at ss_cold
+MP3 PMOS mirror            8/0.5       27 uA, 0.563/0.562/0.203       24 uA, 0.611/0.372/0.168       saturation
+MPQ push-pull reference    2/0.13      52 uA, 0.681/0.681/0.263       46 uA, 0.750/0.750/0.221       saturation
 Buffer MN1, MN2            3/0.13      98 uA, 0.636/0.636/0.208       57 uA, 0.666/0.666/0.160       saturation
 Buffer MP1, MP2            4/0.13      98 uA, 0.681/0.564/0.261       57 uA, 0.716/0.414/0.193       saturation
 Slicer MN3, MP3            4/0.13      102 uA at 0.604 V              9.9 uA at 0.535 V              near subthreshold at ss_cold
 =========================  ==========  =============================  =============================  ==========================
 
-With the LO on, the splitter's tail dips to 0.146 V at ss_cold, so M6 and
-the conducting pair device spend part of each cycle in triode.
+The splitter draws 2.25 mA idle at tt. With the LO at 0 dBm it draws 2.41 mA
+(sim/lo/losplit_path.sp, tt), and the pair switches its whole tail.
 
 Bias nodes at ss_cold:
 
 ======================================  ================
 Node                                    Margin to vdd
 ======================================  ================
-gate_cg (M1 and pair gate bias)         0.170 V
-bias_cs (M2 and M3 gates)               0.452 V
-splitter PMOS bias                      0.544 V
+bias_g (pair gates)                     0.155 V
+gate_cg (MCG and MCS gates)             0.372 V
+splitter PMOS bias                      0.611 V
+push-pull PMOS bias                     0.750 V
 ib_lo                                   0.574 V
-PMOS load bias                          0.749 V
 buffer PMOS bias                        0.716 V
 buffer NMOS self-bias (gate_n1)         0.414 V
 ======================================  ================
@@ -137,9 +137,10 @@ Bias nodes at ss_cold:
 ======================================  ================
 Node                                    Margin to vdd
 ======================================  ================
-gate_cg (M1 and pair gate bias)         0.170 V
-bias_cs (M2 and M3 gates)               0.452 V
-splitter PMOS bias                      0.544 V
+bias_g (pair gates)                     0.155 V
+gate_cg (MCG and MCS gates)             0.372 V
+splitter PMOS bias                      0.611 V
+push-pull PMOS bias                     0.750 V
 ib_lo                                   0.574 V
 buffer PMOS bias                        0.716 V
 buffer NMOS self-bias (gate_n1)         0.414 V

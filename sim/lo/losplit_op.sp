@@ -44,7 +44,7 @@ print @n.xsplit.xmq5.nsg13_lv_pmos[ids] @n.xsplit.xmq5.nsg13_lv_pmos[vgs] @n.xsp
 
 * bias nodes against the supply
 let vd = v(vdd)
-foreach node ib_lo xsplit.bias_p xsplit.bias_g xsplit.bias_q xsplit.gate_cg xsplit.replica xsplit.tap xsplit.gate_cs xsplit.out1 xsplit.out3 xsplit.g4 xsplit.g5 xsplit.tail xsplit.cm xsplit.b_p xsplit.b_n xsplit.gp_p xsplit.gn_p lo_p lo_n
+foreach node ib_lo xsplit.bias_p xsplit.bias_g xsplit.bias_q xsplit.gate_cg xsplit.replica xsplit.tap xsplit.gate_cs xsplit.out1 xsplit.out3 xsplit.g4 xsplit.g5 xsplit.tail xsplit.b_p xsplit.b_n xsplit.gp_p xsplit.gn_p lo_p lo_n
   let vn = v($node)
   let margin = vd - vn
   echo "node $node $&vn margin $&margin"
