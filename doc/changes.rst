@@ -29,12 +29,14 @@ input node settles near 0.2 V. The input admittance is still gm1 + gm2 and the
 stage stays class AB. Every bias node is held at least 0.15 V under the supply
 so that an on-chip PMOS mirror can feed it in the product.
 
-The LO splitter uses the same stage and adds an rppd-loaded NMOS differential
-pair in the same cell. The pair rejects the class-AB stage's common-mode second
-harmonic, which the polyphase filter would otherwise turn into unequal duty
-cycles on the I and Q phases. It drives the polyphase with 0.41 V peak per
-side at tt, 0.42 V at ss_cold and 0.375 V at ss_hot (sim/lo/losplit_path.sp,
-schematic), short of its 0.45 V budget.
+The LO splitter does not use that stage. Matched actively, the class-AB stage
+would carry the LO port's 6.3 mA peak at 0 dBm and draw over 4 mA on its own,
+so the LO port is terminated in rppd and a common-gate and common-source balun
+runs from a tap of the termination. A limiting NMOS pair drops the balun's
+common-mode second harmonic and its imbalance, and two class-AB push-pull
+stages drive the polyphase, 0.49 V peak per side at tt and 0.41 V at ss_hot
+(sim/lo/losplit_path.sp, schematic). The splitter draws 2.41 mA at tt with
+the LO on, and S11 at 2.6 GHz is -16.4 dB at tt.
 
 LO generation and buffers
 -------------------------
