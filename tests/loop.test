@@ -135,12 +135,12 @@ test margin-no-crossing {a loop that never falls under unity fails} -body {
 proc startup_table {path starts {low_share 0.47} {stop 60e-9}} {
     set period [expr {1.0 / 2.6e9}]
     set out [open $path w]
-    puts $out "time supply lo0 lo90 lo180 lo270"
+    puts $out "time supply lo_src lo0 lo90 lo180 lo270"
     set n [expr {int(round($stop / 2.5e-12))}]
     for {set i 0} {$i <= $n} {incr i} {
         set t [expr {$i * 2.5e-12}]
         set supply [expr {$t < 10e-9 ? 1.2 * $t / 10e-9 : 1.2}]
-        set row [format "%.8e %.6e" $t $supply]
+        set row [format "%.8e %.6e %.6e" $t $supply [expr {0.6 * sin(2 * $::pi * 2.6e9 * $t)}]]
         foreach k {0 1 2 3} start $starts {
             if {$start < 0 || $t < $start} {
                 set v [expr {0.5 * $supply + 0.05 * sin(2 * $::pi * 2.6e9 * $t)}]
@@ -163,6 +163,11 @@ proc startup_table {path starts {low_share 0.47} {stop 60e-9}} {
         puts $out $row
     }
     close $out
+
+    # the same gates for the late-LO, LO-level and skew runs
+    foreach run {startup_late startup_weak startup_strong startup_skew} {
+        file copy -force $path [file join [file dirname $path] $run.txt]
+    }
 
     # switch sweep with its conduction level at half the supply
     file copy -force [file join [file dirname [info script]] cases conduction_sweep.txt] \
