@@ -15,8 +15,18 @@ two tones at 5.25 and 5.26 GHz of -30 dBm available power each, with the LO
 at 2.6 GHz and 0 dBm and the baseband filter's input load on if_p and if_n.
 The wanted outputs fall at 50 and 60 MHz and the second-order product at
 10 MHz. Each run is 130 ns long and the DFT uses the last 100 ns, which holds
-whole periods of every tone and product. The same deck then runs the
-5.25 GHz tone alone over the same window.
+whole periods of every tone and product. The deck makes four runs over the
+same window: both tones, the 5.25 GHz tone alone, the 5.26 GHz tone alone,
+and the LO alone.
+
+The 10 MHz bin of any one run holds more than the product. Each tone's output
+at 50 or 60 MHz still settles in the window, and its spread reaches the
+10 MHz bin (3 to 7 uV at tt); the LO path's and IF nodes' own settling adds
+a term that every run shares (about 1.6 uV at tt). Written as phasors,
+the two-tone run is X12 = L + S1 + S2 + P, each one-tone run X1 = L + S1 and
+X2 = L + S2, and the LO-only run X0 = L, so the product is taken as
+P = X12 - X1 - X2 + X0. Each spread is linear in its own tone and cancels, and
+so does the shared term.
 
 The measure (benches/measure/measure.tcl, iip2) prints these figures:
 
@@ -26,21 +36,21 @@ Figure              Meaning
 pin_dbm             available power per tone, from the source's open-circuit voltage
 wanted_low_mv       differential IF amplitude at 50 MHz, two tones
 wanted_high_mv      differential IF amplitude at 60 MHz, two tones
-product_uv          differential IF amplitude at 10 MHz, two tones
-floor_uv            differential IF amplitude at 10 MHz, 5.25 GHz tone alone
+product_uv          magnitude of X12 - X1 - X2 + X0 at 10 MHz
+floor_uv            the larger magnitude of the same combination at 20 and 30 MHz
 floor_margin_db     product over floor
 iip2_dbm            pin_dbm plus the wanted output over the product, in dB
 ==================  ================================================================
 
 The two wanted outputs, and the two tones' powers, are combined as geometric
 means, because the product grows with the product of the two tone amplitudes.
-At +30 dBm the product is 60 dB under the wanted output, about 45 uV, and
-10 MHz is the first bin of the window, so a slow drift of the IF reads as a
-product. The measure therefore refuses the figure, and exits non-zero without
-printing iip2_dbm, when the one-tone 10 MHz bin lies less than 10 dB under
-the two-tone product. It also fails when the one-tone run's 50 MHz output
-differs from the two-tone run's by more than 1 dB, which catches a one-tone
-run that lost its tone.
+No second-order product falls at 20 or 30 MHz (they are fourth and sixth
+order), so the combination there is what the bench reads with the effect
+absent. The measure refuses the figure, and exits non-zero without printing
+iip2_dbm, when the floor lies less than 10 dB under the product. It also
+fails when a one-tone run's own output differs from the two-tone run's by
+more than 1 dB or carries over 1% of the other tone's output, when the
+LO-only run carries a wanted output, and when the four windows differ.
 
 Run the row with::
 
@@ -49,32 +59,33 @@ Run the row with::
 
 The first runs the 10 seeds on several cores, so run nothing else beside it.
 
-Settling and time step
-----------------------
+Time step
+---------
 
-The 30 ns before the window were chosen from a 220 ns trial of the same
-channel at tt on the schematic without mismatch, with the DFT window moved
-along the run:
+The combination cancels the four runs' solver errors only when all four runs
+take the same time points. With a 5 ps maximum step the solver cuts steps
+wherever each run's waveform asks, and the floor is set by that. These trials
+ran at tt on the schematic without mismatch, at the commit before the switches
+were narrowed (20 um switches, the earlier LO path), with the four-run
+measure:
 
-====================  ===========================  ======================
-Window starts at      Two-tone 10 MHz bin          One-tone 10 MHz bin
-====================  ===========================  ======================
-20 ns                 46.5 uV                      19.4 uV
-26 ns                 13.8 uV                      19.0 uV
-30 ns                 6.4 uV                       6.3 uV
-36 ns                 6.2 uV                       1.2 uV
-40 ns                 6.6 uV                       8.3 uV
-60 ns                 7.8 uV                       10.3 uV
-100 ns                13.5 uV                      4.7 uV
-120 ns                8.8 uV                       2.7 uV
-====================  ===========================  ======================
+=============================  ===========  ==========  ==========
+Step and tolerance             Product      Floor       CPU
+=============================  ===========  ==========  ==========
+5 ps, reltol 1e-4              3.86 uV      5.26 uV     5.4 min
+4 ps, reltol 1e-4              2.80 uV      10.4 uV     5.2 min
+3.125 ps, reltol 1e-4          2.77 uV      0.91 uV     6.3 min
+2.5 ps, reltol 1e-4            2.69 uV      0.86 uV     7.4 min
+5 ps, reltol 1e-5              3.03 uV      1.18 uV     13.7 min
+=============================  ===========  ==========  ==========
 
-The one-tone bin reads the same with reltol 1e-5 and with a 5 ps step, so it
-is a slow settling of the channel and not the solver's error. After 30 ns it
-stays between 1 and 10 uV, and a later start buys nothing within the CPU
-budget. The deck uses a 5 ps maximum step, which takes 0.45 CPU seconds per
-simulated nanosecond against 0.64 with 2.5 ps, and moves the wanted outputs by
-1% (0.09 dB) and the one-tone floor by 0.2 uV.
+The deck uses 2.5 ps, the step of the conversion bench, which the solver
+never has to cut. Tightening reltol reaches the same floor at twice the CPU.
+In that trial the product without mismatch (2.69 uV, an IIP2 of about
++54 dBm) lay 9.96 dB over the floor, just under the 10 dB that the measure
+asks, so it was refused. The systematic part of the channel's product is
+therefore under about 3 uV, and the seeds' products, several times larger,
+are measured.
 
 Results
 -------

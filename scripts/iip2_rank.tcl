@@ -21,12 +21,12 @@ set matching {sg13_lv_nmos 3.9 sg13_lv_pmos 2.2}
 
 # case, instance path under xdut, model, W and L (um), instances of that kind
 set cases {
-    none          {}             {}            0    0     0
-    switch_upper  xrfcore.xmu1   sg13_lv_pmos  10   0.13  8
-    switch_lower  xrfcore.xml1   sg13_lv_pmos  10   0.13  8
-    input_cg      xrfcore.xm1    sg13_lv_nmos  40   0.13  2
-    input_cs      xrfcore.xm2    sg13_lv_nmos  40   0.13  2
-    if_pair       xifamp.xm1a    sg13_lv_nmos  20   0.13  18
+    none          {}                  {}            0    0     0
+    switch_upper  xrfcore.xquad.xmu1  sg13_lv_pmos  10   0.13  8
+    switch_lower  xrfcore.xquad.xml1  sg13_lv_pmos  10   0.13  8
+    input_cg      xrfcore.xrfin.xm1   sg13_lv_nmos  40   0.13  2
+    input_cs      xrfcore.xrfin.xm2   sg13_lv_nmos  40   0.13  2
+    if_pair       xifamp.xm1a         sg13_lv_nmos  20   0.13  18
     buffer_lo0    xbuf0.xmn5     sg13_lv_nmos  22   0.13  4
 }
 
@@ -51,6 +51,15 @@ proc write_deck {path device model shift} {
 
 # complex 10 MHz product of one run folder
 proc product {dir} {
+
+    # ngspice runs on after an alter that names no device, unshifted
+    set in [open [file join $dir run.log]]
+    set log [read $in]
+    close $in
+    if {[regexp -line {^Error:.*$} $log line]} {
+        error "$dir: $line"
+    }
+
     set runs {}
     foreach key {two low high lo} {
         set table [wave::read [file join $dir iip2_$key.txt]]

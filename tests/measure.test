@@ -449,9 +449,10 @@ test iip3-worst-high {the larger product sets the intercept, upper side} -body {
 # four runs of the channel over a 100 ns window, as benches/iip2.sp writes
 # them: IF tones of 0.1 V at 50 and 60 MHz, a product at 10 MHz in the
 # two-tone run only, a 10 MHz term common to every run, each tone's own 10 MHz
-# spread in the runs that carry that tone, and residuals at 20 and 30 MHz
+# spread in the runs that carry that tone, residuals at 20 and 90 MHz, and a
+# fifth-order product at 30 MHz in the two-tone run
 proc iip2_tables {dir product args} {
-    set options [dict merge {common 5e-6 spread_low 3e-6 spread_high 7e-6 residual_20 0.0 residual_30 1e-6 single 0.1} $args]
+    set options [dict merge {common 5e-6 spread_low 3e-6 spread_high 7e-6 residual_20 0.0 residual_90 1e-6 fifth 0.0 single 0.1} $args]
     dict with options {}
     set a [expr {sqrt(8 * 50 * 1e-3 * 1e-3)}]
     foreach key {two low high lo} {
@@ -465,9 +466,10 @@ proc iip2_tables {dir product args} {
         set high [expr {$spread_high * cos(2 * $::pi * 10e6 * $t + 2.0)}]
         set tone_low [expr {0.1 * cos(2 * $::pi * 50e6 * $t)}]
         set tone_high [expr {0.1 * cos(2 * $::pi * 60e6 * $t + 1.0)}]
-        set residual [expr {$residual_20 * cos(2 * $::pi * 20e6 * $t + 0.7) + $residual_30 * cos(2 * $::pi * 30e6 * $t)}]
+        set residual [expr {$residual_20 * cos(2 * $::pi * 20e6 * $t + 0.7) + $residual_90 * cos(2 * $::pi * 90e6 * $t)}]
         set source [expr {$a * cos(2 * $::pi * 5.25e9 * $t) + $a * cos(2 * $::pi * 5.26e9 * $t)}]
-        set two [expr {$tone_low + $tone_high + $product * sin(2 * $::pi * 10e6 * $t) + $shared + $low + $high + $residual}]
+        set two [expr {$tone_low + $tone_high + $product * sin(2 * $::pi * 10e6 * $t) + $shared + $low + $high + $residual
+            + $fifth * cos(2 * $::pi * 30e6 * $t)}]
         puts $file(two) [format "%.10e %.10e %.10e" $t $two $source]
         puts $file(low) [format "%.10e %.10e" $t [expr {$single / 0.1 * $tone_low + $shared + $low}]]
         puts $file(high) [format "%.10e %.10e" $t [expr {$single / 0.1 * $tone_high + $shared + $high}]]
@@ -514,19 +516,26 @@ test iip2-common-term {a term common to every run and each tone's spread cancel}
 
 test iip2-floor-low {the larger residual sets the floor, at twice the spacing} -body {
     set dir [makeDirectory iip2_floor_low $work]
-    iip2_tables $dir 100e-6 residual_20 3e-6 residual_30 2e-6
+    iip2_tables $dir 100e-6 residual_20 3e-6 residual_90 2e-6
     near [dict get [iip2_figures $dir] floor_uv] 3.0 0.001
 } -result 1
 
-test iip2-floor-high {the larger residual sets the floor, at three times the spacing} -body {
+test iip2-floor-high {the larger residual sets the floor, at three times the low output less the high} -body {
     set dir [makeDirectory iip2_floor_high $work]
-    iip2_tables $dir 100e-6 residual_20 2e-6 residual_30 3e-6
+    iip2_tables $dir 100e-6 residual_20 2e-6 residual_90 3e-6
     near [dict get [iip2_figures $dir] floor_uv] 3.0 0.001
 } -result 1
+
+test iip2-fifth-order {a fifth-order product at 30 MHz is not read as the floor} -body {
+    set dir [makeDirectory iip2_fifth $work]
+    iip2_tables $dir 100e-6 fifth 20e-6
+    set figures [iip2_figures $dir]
+    list [near [dict get $figures floor_uv] 1.0 0.001] [near [dict get $figures iip2_dbm] 30.0 0.01]
+} -result {1 1}
 
 test iip2-floor {a floor only 5 dB under the product refuses the figure} -body {
     set dir [makeDirectory iip2_floor $work]
-    iip2_tables $dir 100e-6 residual_30 [expr {100e-6 * pow(10, -5.0 / 20)}]
+    iip2_tables $dir 100e-6 residual_90 [expr {100e-6 * pow(10, -5.0 / 20)}]
     set status [catch {iip2_run $dir} output]
     list $status [string match {*leaves 5.00 dB, under the 10 dB needed*} $output] [string match {*iip2_dbm*} $output]
 } -result {1 1 0}

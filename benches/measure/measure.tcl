@@ -188,8 +188,12 @@ proc measure::second_order {runs source low high lo} {
     }
 
     # four-run combination at the spacing and at the floor bins
+    # The floor bins are fourth-order ones (twice the spacing, and three times
+    # the low output less the high one), whose nearest odd-order product is the
+    # seventh. Three times the spacing holds the fifth-order product, which
+    # the channel's compression puts at a few uV.
     set combined {}
-    foreach f [list $spacing [expr {2 * $spacing}] [expr {3 * $spacing}]] {
+    foreach f [list $spacing [expr {2 * $spacing}] [expr {3 * $if_low - $if_high}]] {
         set sum {0.0 0.0}
         foreach key {two low high lo} sign {1 -1 -1 1} {
             lassign [wave::phasor $time($key) $out($key) $f] re im
@@ -197,11 +201,11 @@ proc measure::second_order {runs source low high lo} {
         }
         lappend combined [wave::magnitude $sum]
     }
-    lassign $combined product floor_2 floor_3
+    lassign $combined product floor_even floor_odd_free
     if {$product <= 0.0} {
         error "no product at [format %.4g $spacing] Hz"
     }
-    set floor [expr {max($floor_2, $floor_3)}]
+    set floor [expr {max($floor_even, $floor_odd_free)}]
     set margin [expr {$floor > 0.0 ? [wave::db20 [expr {$product / $floor}]] : "Inf"}]
     return [dict create pin_dbm $pin wanted_low_mv [expr {$wanted_low * 1e3}] wanted_high_mv [expr {$wanted_high * 1e3}] \
         product_uv [expr {$product * 1e6}] floor_uv [expr {$floor * 1e6}] floor_margin_db $margin \
