@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Split-gate LO buffer and gate driver} -720 -420 0 0 0.4 0.4 {}
+T {Split-gate LO buffer with non-overlap gate driver} -720 -420 0 0 0.4 0.4 {}
 T {PMOS gate bias} -700 -310 0 0 0.3 0.3 {}
 T {split-gate gain stages} -260 -310 0 0 0.3 0.3 {}
 T {self-biased slicer} 740 -310 0 0 0.3 0.3 {}
-T {rail-to-rail drivers} 1240 -310 0 0 0.3 0.3 {}
+T {cross-coupled NAND driver} 1240 -310 0 0 0.3 0.3 {}
 N -720 -240 -600 -240 {lab=vdd}
 N -600 -240 20 -240 {lab=vdd}
 N 20 -240 520 -240 {lab=vdd}
@@ -102,8 +102,8 @@ N 1240 0 1240 -100 {lab=stage3}
 N 1240 -100 1280 -100 {lab=stage3}
 N 1240 0 1240 100 {lab=stage3}
 N 1240 100 1280 100 {lab=stage3}
-N 1320 -70 1320 0 {lab=stage4}
-N 1320 0 1320 70 {lab=stage4}
+N 1320 -70 1320 0 {lab=sliced}
+N 1320 0 1320 70 {lab=sliced}
 N 1320 -130 1320 -240 {lab=vdd}
 N 1320 -100 1340 -100 {lab=vdd}
 N 1340 -100 1340 -130 {lab=vdd}
@@ -112,22 +112,31 @@ N 1320 130 1320 240 {lab=vss}
 N 1320 100 1340 100 {lab=vss}
 N 1340 100 1340 130 {lab=vss}
 N 1340 130 1320 130 {lab=vss}
-N 1320 0 1540 0 {lab=stage4}
-N 1540 0 1540 -100 {lab=stage4}
-N 1540 -100 1580 -100 {lab=stage4}
-N 1540 0 1540 100 {lab=stage4}
-N 1540 100 1580 100 {lab=stage4}
+N 1320 0 1540 0 {lab=sliced}
+N 1540 0 1540 -100 {lab=sliced}
+N 1540 -100 1580 -100 {lab=sliced}
 N 1620 -70 1620 0 {lab=out}
-N 1620 0 1620 70 {lab=out}
-N 1620 0 1780 0 {lab=out}
 N 1620 -130 1620 -240 {lab=vdd}
 N 1620 -100 1640 -100 {lab=vdd}
 N 1640 -100 1640 -130 {lab=vdd}
 N 1640 -130 1620 -130 {lab=vdd}
-N 1620 130 1620 240 {lab=vss}
-N 1620 100 1640 100 {lab=vss}
-N 1640 100 1640 130 {lab=vss}
-N 1640 130 1620 130 {lab=vss}
+N 1620 0 1620 30 {lab=out}
+N 1620 0 1720 0 {lab=out}
+N 1720 0 1780 0 {lab=out}
+N 1720 -70 1720 0 {lab=out}
+N 1620 -240 1720 -240 {lab=vdd}
+N 1720 -130 1720 -240 {lab=vdd}
+N 1720 -100 1740 -100 {lab=vdd}
+N 1740 -100 1740 -130 {lab=vdd}
+N 1740 -130 1720 -130 {lab=vdd}
+N 1540 0 1540 150 {lab=sliced}
+N 1540 150 1580 150 {lab=sliced}
+N 1620 90 1620 120 {lab=stack}
+N 1620 180 1620 240 {lab=vss}
+N 1620 150 1640 150 {lab=vss}
+N 1640 150 1640 180 {lab=vss}
+N 1640 180 1620 180 {lab=vss}
+N 1620 60 1640 60 {lab=vss}
 C {ipin.sym} -440 0 0 0 {name=p1 lab=in}
 C {opin.sym} 1780 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -720 -240 2 0 {name=p3 lab=vdd}
@@ -143,14 +152,13 @@ C {lab_wire.sym} 390 100 2 0 {name=l8 lab=gate_n2}
 C {lab_wire.sym} 630 0 0 0 {name=l9 lab=stage2}
 C {lab_wire.sym} 910 -100 0 0 {name=l10 lab=gate3}
 C {lab_wire.sym} 1130 0 0 0 {name=l11 lab=stage3}
-C {lab_wire.sym} 1430 0 0 0 {name=l12 lab=stage4}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -100 0 0 {name=MB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode, 1/4 of each gain stage PMOS} -570 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 60 0 0 {name=RB w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {21 kohm, 20 uA at ss_cold} -570 160 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1430 0 0 0 {name=l12 lab=sliced}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -100 0 0 {name=MB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode, 1/8 of MP1} -570 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 60 0 0 {name=RB w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10.5 kohm sets the mirror current} -570 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -210 100 3 0 {name=CN1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {38 fF, 8x
-the NMOS gate} -290 125 0 0 0.2 0.2 {}
+T {38 fF, about 4x the gate} -290 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -210 -100 3 0 {name=CP1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 T {38 fF} -240 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -120 50 0 0 {name=RF1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -159,12 +167,11 @@ to the NMOS gate} -290 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -120 -130 0 0 {name=RP1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm from the PMOS bias} -100 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output 0.67 V (lo_op, ss_cold)} 50 160 0 0 0.2 0.2 {}
+T {gain 1.6 at ss_cold from 0.18 V} 50 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {class-A current from the bias, 4x} 50 -190 0 0 0.2 0.2 {}
+T {class-A current from the bias, 8x} 50 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 290 100 3 0 {name=CN2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {38 fF, 8x
-the NMOS gate} 210 125 0 0 0.2 0.2 {}
+T {38 fF, about 4x the gate} 210 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 290 -100 3 0 {name=CP2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 T {38 fF} 260 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 50 0 0 {name=RF2 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -172,25 +179,36 @@ T {42 kohm from the output
 to the NMOS gate} 210 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 -130 0 0 {name=RP2 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm from the PMOS bias} 400 -225 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output 0.67 V (lo_op, ss_cold)} 550 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {class-A current from the bias, 4x} 550 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 770 0 3 0 {name=CC3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {38 fF} 750 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rail to rail into the slicer at ss_cold} 550 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {class-A current from the bias, 12x} 550 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 770 0 3 0 {name=CC3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {75 fF, 4x the slicer gate} 750 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 930 0 1 0 {name=RF3 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm self-bias
 at the trip point} 850 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same N/P ratio as the drivers} 1050 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {trip point of the drivers} 1050 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MN4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 1.5, same P/N as the slicer} 1350 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fanout 1.5} 1350 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MN5 l=0.13u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {160 fF of quad gates and wire,
-fall under 40 ps at ss_cold} 1650 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MP5 l=0.13u w=44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the gates high} 1650 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 3 into MN4 and MP4} 1050 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trip point near mid-rail} 1050 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 3.3 into the NAND} 1350 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same P/N as the slicer} 1350 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MPA l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls the gates high as
+the sliced phase falls} 1460 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the gates high until the
+partner rises past vdd - |Vtp|} 1760 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNP l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {partner on top, it arrives last;
+series pair 2x for the fall} 1660 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MNA l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same width as MNP} 1660 170 0 0 0.2 0.2 {}
+C {ipin.sym} 1480 60 0 0 {name=p5 lab=partner}
+C {lab_pin.sym} 1580 60 0 0 {name=l13 lab=partner}
+C {lab_pin.sym} 1680 -100 0 0 {name=l14 lab=partner}
+C {lab_pin.sym} 1640 60 2 0 {name=l15 lab=vss}
+C {lab_wire.sym} 1620 105 0 0 {name=l16 lab=stack}

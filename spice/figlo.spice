@@ -13,10 +13,10 @@ xtank_n vdd_rf tail_n figlo_inductor
 * LO splitter, quadrature and buffers
 xsplit lo_in lo_p lo_n ib_lo vdd_lo vss_lo figlo_losplit
 xpoly lo_p lo_n ph0 ph90 ph180 ph270 vss_lo figlo_polyphase
-xbuf0 ph0 lo0 vdd_lo vss_lo figlo_lobuf
-xbuf90 ph90 lo90 vdd_lo vss_lo figlo_lobuf
-xbuf180 ph180 lo180 vdd_lo vss_lo figlo_lobuf
-xbuf270 ph270 lo270 vdd_lo vss_lo figlo_lobuf
+xbuf0 ph0 lo180 lo0 vdd_lo vss_lo figlo_lobuf
+xbuf90 ph90 lo270 lo90 vdd_lo vss_lo figlo_lobuf
+xbuf180 ph180 lo0 lo180 vdd_lo vss_lo figlo_lobuf
+xbuf270 ph270 lo90 lo270 vdd_lo vss_lo figlo_lobuf
 
 * IF amplifier
 xifamp mix_p mix_n if_p if_n ib_if vdd_if vss_if figlo_ifamp

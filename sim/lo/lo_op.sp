@@ -11,10 +11,10 @@ rsrc src lo_in 50
 
 xsplit lo_in lo_p lo_n ib_lo vdd 0 figlo_losplit
 xpoly lo_p lo_n ph0 ph90 ph180 ph270 0 figlo_polyphase
-xbuf0 ph0 lo0 vdd 0 figlo_lobuf
-xbuf90 ph90 lo90 vdd 0 figlo_lobuf
-xbuf180 ph180 lo180 vdd 0 figlo_lobuf
-xbuf270 ph270 lo270 vdd 0 figlo_lobuf
+xbuf0 ph0 lo180 lo0 vdd 0 figlo_lobuf
+xbuf90 ph90 lo270 lo90 vdd 0 figlo_lobuf
+xbuf180 ph180 lo0 lo180 vdd 0 figlo_lobuf
+xbuf270 ph270 lo90 lo270 vdd 0 figlo_lobuf
 xquad vdd vdd lo0 lo90 lo180 lo270 vdd vdd vdd 0 figlo_quad
 
 .control
@@ -38,13 +38,15 @@ print @n.xbuf0.xmn1.nsg13_lv_nmos[ids] @n.xbuf0.xmn1.nsg13_lv_nmos[vgs] @n.xbuf0
 print @n.xbuf0.xmn2.nsg13_lv_nmos[ids] @n.xbuf0.xmn2.nsg13_lv_nmos[vgs] @n.xbuf0.xmn2.nsg13_lv_nmos[vds] @n.xbuf0.xmn2.nsg13_lv_nmos[vdss]
 print @n.xbuf0.xmn3.nsg13_lv_nmos[ids] @n.xbuf0.xmn3.nsg13_lv_nmos[vgs] @n.xbuf0.xmn3.nsg13_lv_nmos[vds] @n.xbuf0.xmn3.nsg13_lv_nmos[vdss]
 print @n.xbuf0.xmn4.nsg13_lv_nmos[ids] @n.xbuf0.xmn4.nsg13_lv_nmos[vgs] @n.xbuf0.xmn4.nsg13_lv_nmos[vds] @n.xbuf0.xmn4.nsg13_lv_nmos[vdss]
-print @n.xbuf0.xmn5.nsg13_lv_nmos[ids] @n.xbuf0.xmn5.nsg13_lv_nmos[vgs] @n.xbuf0.xmn5.nsg13_lv_nmos[vds] @n.xbuf0.xmn5.nsg13_lv_nmos[vdss]
+print @n.xbuf0.xmnp.nsg13_lv_nmos[ids] @n.xbuf0.xmnp.nsg13_lv_nmos[vgs] @n.xbuf0.xmnp.nsg13_lv_nmos[vds] @n.xbuf0.xmnp.nsg13_lv_nmos[vdss]
+print @n.xbuf0.xmna.nsg13_lv_nmos[ids] @n.xbuf0.xmna.nsg13_lv_nmos[vgs] @n.xbuf0.xmna.nsg13_lv_nmos[vds] @n.xbuf0.xmna.nsg13_lv_nmos[vdss]
 print @n.xbuf0.xmb.nsg13_lv_pmos[ids] @n.xbuf0.xmb.nsg13_lv_pmos[vgs] @n.xbuf0.xmb.nsg13_lv_pmos[vds] @n.xbuf0.xmb.nsg13_lv_pmos[vdss]
 print @n.xbuf0.xmp1.nsg13_lv_pmos[ids] @n.xbuf0.xmp1.nsg13_lv_pmos[vgs] @n.xbuf0.xmp1.nsg13_lv_pmos[vds] @n.xbuf0.xmp1.nsg13_lv_pmos[vdss]
 print @n.xbuf0.xmp2.nsg13_lv_pmos[ids] @n.xbuf0.xmp2.nsg13_lv_pmos[vgs] @n.xbuf0.xmp2.nsg13_lv_pmos[vds] @n.xbuf0.xmp2.nsg13_lv_pmos[vdss]
 print @n.xbuf0.xmp3.nsg13_lv_pmos[ids] @n.xbuf0.xmp3.nsg13_lv_pmos[vgs] @n.xbuf0.xmp3.nsg13_lv_pmos[vds] @n.xbuf0.xmp3.nsg13_lv_pmos[vdss]
 print @n.xbuf0.xmp4.nsg13_lv_pmos[ids] @n.xbuf0.xmp4.nsg13_lv_pmos[vgs] @n.xbuf0.xmp4.nsg13_lv_pmos[vds] @n.xbuf0.xmp4.nsg13_lv_pmos[vdss]
-print @n.xbuf0.xmp5.nsg13_lv_pmos[ids] @n.xbuf0.xmp5.nsg13_lv_pmos[vgs] @n.xbuf0.xmp5.nsg13_lv_pmos[vds] @n.xbuf0.xmp5.nsg13_lv_pmos[vdss]
+print @n.xbuf0.xmpa.nsg13_lv_pmos[ids] @n.xbuf0.xmpa.nsg13_lv_pmos[vgs] @n.xbuf0.xmpa.nsg13_lv_pmos[vds] @n.xbuf0.xmpa.nsg13_lv_pmos[vdss]
+print @n.xbuf0.xmpp.nsg13_lv_pmos[ids] @n.xbuf0.xmpp.nsg13_lv_pmos[vgs] @n.xbuf0.xmpp.nsg13_lv_pmos[vds] @n.xbuf0.xmpp.nsg13_lv_pmos[vdss]
 
 * bias nodes against the supply
 let vd = v(vdd)

@@ -12,10 +12,10 @@ rsrc src lo_in 50
 vsplit vdd_split 0 {vdd}
 xsplit lo_in lo_p lo_n ib_lo vdd_split 0 figlo_losplit
 xpoly lo_p lo_n ph0 ph90 ph180 ph270 0 figlo_polyphase
-xbuf0 ph0 lo0 vdd 0 figlo_lobuf
-xbuf90 ph90 lo90 vdd 0 figlo_lobuf
-xbuf180 ph180 lo180 vdd 0 figlo_lobuf
-xbuf270 ph270 lo270 vdd 0 figlo_lobuf
+xbuf0 ph0 lo180 lo0 vdd 0 figlo_lobuf
+xbuf90 ph90 lo270 lo90 vdd 0 figlo_lobuf
+xbuf180 ph180 lo0 lo180 vdd 0 figlo_lobuf
+xbuf270 ph270 lo90 lo270 vdd 0 figlo_lobuf
 xquad vdd vdd lo0 lo90 lo180 lo270 vdd vdd vdd 0 figlo_quad
 
 .control

@@ -20,10 +20,10 @@ rsrc src lo_in 50
 
 xsplit lo_in lo_p lo_n ib_lo vdd_split 0 figlo_losplit
 xpoly lo_p lo_n ph0 ph90 ph180 ph270 0 figlo_polyphase
-xbuf0 ph0 lo0 vdd_buf0 0 figlo_lobuf
-xbuf1 ph90 lo90 vdd_buf1 0 figlo_lobuf
-xbuf2 ph180 lo180 vdd_buf2 0 figlo_lobuf
-xbuf3 ph270 lo270 vdd_buf3 0 figlo_lobuf
+xbuf0 ph0 lo180 lo0 vdd_buf0 0 figlo_lobuf
+xbuf1 ph90 lo270 lo90 vdd_buf1 0 figlo_lobuf
+xbuf2 ph180 lo0 lo180 vdd_buf2 0 figlo_lobuf
+xbuf3 ph270 lo90 lo270 vdd_buf3 0 figlo_lobuf
 
 * quad as the gate load, tails and outputs at vdd
 xquad vdd_gate vdd_gate lo0 lo90 lo180 lo270 vdd_gate vdd_gate vdd_gate 0 figlo_quad
@@ -43,8 +43,8 @@ cw_lo270 lo270 0 20f
 
 .tran 2.5p 40n 0 2.5p
 .save v(src) v(lo_in) v(lo_p) v(lo_n) v(ph0) v(ph90) v(ph180) v(ph270)
-.save v(xbuf0.gate_n1) v(xbuf0.stage1) v(xbuf0.gate_n2) v(xbuf0.stage2) v(xbuf0.gate3) v(xbuf0.stage3) v(xbuf0.stage4)
-.save v(xbuf1.gate_n1) v(xbuf1.stage1) v(xbuf1.gate_n2) v(xbuf1.stage2) v(xbuf1.gate3) v(xbuf1.stage3) v(xbuf1.stage4)
+.save v(xbuf0.gate_n1) v(xbuf0.stage1) v(xbuf0.gate_n2) v(xbuf0.stage2) v(xbuf0.gate3) v(xbuf0.stage3) v(xbuf0.sliced)
+.save v(xbuf1.gate_n1) v(xbuf1.stage1) v(xbuf1.gate_n2) v(xbuf1.stage2) v(xbuf1.gate3) v(xbuf1.stage3) v(xbuf1.sliced)
 .save v(xsplit.out1) v(xsplit.out3) v(xsplit.gate_p) v(xsplit.gate_n) v(xsplit.tail)
 .save v(lo0) v(lo90) v(lo180) v(lo270) v(vdd_split)
 .save i(vsplit) i(vbuf0) i(vbuf1) i(vbuf2) i(vbuf3) i(vbias)
@@ -92,7 +92,7 @@ foreach node lo_p lo_n xsplit.tail xsplit.gate_p xsplit.gate_n
 end
 
 * gain of each stage of the I and Q buffers at the LO fundamental
-foreach node xbuf0.gate_n1 xbuf0.stage1 xbuf0.gate_n2 xbuf0.stage2 xbuf0.gate3 xbuf0.stage3 xbuf0.stage4 xbuf1.gate_n1 xbuf1.stage1 xbuf1.gate_n2 xbuf1.stage2 xbuf1.gate3 xbuf1.stage3 xbuf1.stage4
+foreach node xbuf0.gate_n1 xbuf0.stage1 xbuf0.gate_n2 xbuf0.stage2 xbuf0.gate3 xbuf0.stage3 xbuf0.sliced xbuf1.gate_n1 xbuf1.stage1 xbuf1.gate_n2 xbuf1.stage2 xbuf1.gate3 xbuf1.stage3 xbuf1.sliced
   let x = v($node)[first,last]
   let a1 = 2*sqrt(mean(x*cw)^2 + mean(x*sw)^2)
   let dc = mean(x)
