@@ -197,6 +197,58 @@ Duty-cycle loop, second attempt
    is absent is the remaining idea; the break-before-make window stays open
    (doc/design_review.rst, DR1).
 
+Self-biased inverters starved at ss_cold
+   A front end of two self-biased CMOS inverters (1 and 1.5 um NMOS, twice
+   that PMOS, L = 0.13 um) drew 6 uA per buffer at ss_cold, because
+   Vthn + abs(Vthp) is close to vdd_lo there, and its second stage swung only
+   0.06 V from a 0.18 V phase (sim/lo/lobuf_ideal.sp, ss_cold, vdd_lo 60 mV
+   low). Lengths of 0.5 and 1 um did not help, since the gate grew faster than
+   the gain. Both stages are now split-gate class-A stages, MP1 and MP2
+   mirrored from MB and RB, so their current no longer rests on the threshold
+   sum.
+
+Slicer duty past the non-overlap window
+   With the slicer DC-coupled to the class-A second stage, the sliced phase
+   sat high for about 65% of the period at ss_cold. The NAND then had too short
+   a window to pull its gate up, the gate reached only 0.63 V, the partner
+   never tripped, and the cross-coupled pair stayed in one state
+   (sim/lo/lobuf_ideal.sp, ss_cold). The slicer is AC-coupled again through
+   75 fF and self-biased at its own trip point, so the sliced phase stays near
+   50% and only its falling edges set the timing.
+
+Non-overlap driver too slow at ss_hot and ss_cold
+   The NAND (16 um series NMOS, 24 um PMOS on the sliced phase, 8 um on the
+   partner) drives its gates in 41 ps at tt but does not toggle rail to rail
+   at ss_hot (startup, ss_hot, extracted core), and with ideal phases it
+   reaches only 0.16 to 0.32 V low, with 62 to 70 ps edges at ss_cold and a
+   gap of 57 to 79 ps. The loop delay then eats the low time, which falls to
+   27 to 37% of the period. Putting the partner NMOS on top of the stack and
+   a 2 um partner PMOS gained only 4 ps. This is not yet mended. The next step
+   is a stronger driver with its partner input taken from a smaller copy, so
+   the partner's load does not grow with the driver.
+
+Buffer current against its load
+   The dynamic current of a node is about 1.5 C V f, 4.7 uA per fF at tt
+   (1.2 V, 2.6 GHz). The table gives the estimate for each node of one buffer
+   and the figures measured with ideal phases (sim/lo/lobuf_ideal.sp, tt).
+
+   ======================  ==============================================  ========  ========
+   Node                    Load                                            C (fF)    I (mA)
+   ======================  ==============================================  ========  ========
+   out                     four 10 um quad gates, feed, NAND drains,       170       0.80
+                           partner gates of the complementary buffer
+   sliced                  NAND gates (MPA, MNA), MN4 and MP4 drains       48        0.22
+   stage3                  MN4 and MP4 gates, slicer drains                16        0.07
+   front end               MB, stage 1, stage 2 and slicer class-A bias    static    0.2
+   ======================  ==============================================  ========  ========
+
+   The estimate is 1.3 mA. The deck reads 1.31 mA per buffer with the LO at
+   0.25 V per phase, against the budget of 1 mA, and 1.08 mA with the LO off.
+   The idle current is the slicer at its trip point holding MN4, MP4 and the
+   NAND near mid-rail. A slicer that rests at a rail with the LO off, and a
+   partner input that loads the complementary phase less, are the cuts that
+   remain.
+
 Drawn core
 ----------
 
