@@ -184,28 +184,29 @@ T {rail to rail into the slicer at ss_cold} 550 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {class-A current from the bias, 12x} 550 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 770 0 3 0 {name=CC3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-T {75 fF, 4x the slicer gate} 750 -40 0 0 0.2 0.2 {}
+T {75 fF, twice the slicer gate} 750 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 930 0 1 0 {name=RF3 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {42 kohm self-bias
 at the trip point} 850 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 3 into MN4 and MP4} 1050 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout 3.5 into MN4 and MP4} 1050 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {trip point near mid-rail} 1050 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MN4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fanout 3.3 into the NAND} 1350 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {same P/N as the slicer} 1350 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MPA l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pulls the gates high as
-the sliced phase falls} 1460 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP4 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 3x, so the sliced phase
+is high for about 55%} 1350 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MPA l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {48 um, rise near 45 ps
+at ss_hot into 170 fF} 1460 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds the gates high until the
 partner rises past vdd - |Vtp|} 1760 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNP l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNP l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {partner on top, it arrives last;
-series pair 2x for the fall} 1660 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MNA l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+32 um pair, fall under 40 ps at ss_hot} 1660 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MNA l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same width as MNP} 1660 170 0 0 0.2 0.2 {}
 C {ipin.sym} 1480 60 0 0 {name=p5 lab=partner}
 C {lab_pin.sym} 1580 60 0 0 {name=l13 lab=partner}
