@@ -189,14 +189,14 @@ C {sg13g2_pr/rppd.sym} 930 0 1 0 {name=RF3 w=0.5u l=80u model=rppd body=vss spic
 T {42 kohm self-bias
 at the trip point} 850 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fanout 3.5 into MN4 and MP4} 1050 160 0 0 0.2 0.2 {}
+T {fanout 3 into MN4 and MP4} 1050 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {trip point near mid-rail} 1050 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MN4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MN4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fanout 3.3 into the NAND} 1350 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP4 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS 3x, so the sliced phase
-is high for about 55%} 1350 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP4 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same P/N as the slicer, a skewed
+trip latches at ss_hot with vdd_lo low} 1350 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MPA l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {48 um, rise near 45 ps
 at ss_hot into 170 fF} 1460 -200 0 0 0.2 0.2 {}
