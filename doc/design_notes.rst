@@ -218,14 +218,48 @@ Slicer duty past the non-overlap window
 
 Non-overlap driver too slow at ss_hot and ss_cold
    The NAND (16 um series NMOS, 24 um PMOS on the sliced phase, 8 um on the
-   partner) drives its gates in 41 ps at tt but does not toggle rail to rail
-   at ss_hot (startup, ss_hot, extracted core), and with ideal phases it
-   reaches only 0.16 to 0.32 V low, with 62 to 70 ps edges at ss_cold and a
-   gap of 57 to 79 ps. The loop delay then eats the low time, which falls to
-   27 to 37% of the period. Putting the partner NMOS on top of the stack and
-   a 2 um partner PMOS gained only 4 ps. This is not yet mended. The next step
-   is a stronger driver with its partner input taken from a smaller copy, so
-   the partner's load does not grow with the driver.
+   partner) drove its gates in 41 ps at tt but did not toggle rail to rail
+   at ss_hot (startup, ss_hot, extracted core). The gate starts to conduct
+   a loop delay d after the partner rises through the conduction level and
+   stops when its own sliced phase falls, so it stays below the level for
+   T/2 - d, and the window of 37.5 to 45% asks for d between 19 and 48 ps
+   at every corner. The NAND now has a 32 um stack and a 48 um PMOS on the
+   sliced phase, and the slicer and its inverter are 4/8 um and 12/24 um, so
+   every gate reaches the rails at ss_hot. The delay still spreads about
+   3x from ff_cold to ss_hot, more than the gates' 2.5x, because the stack's
+   NMOS has little overdrive when the partner crosses the level at ss_hot
+   and much at ff_cold. The window is therefore missed at both ends.
+
+   =======  ========  ===================  =========  =========  =========================
+   Corner   Gap (ps)  Time below level     Rise (ps)  Fall (ps)  Run
+   =======  ========  ===================  =========  =========  =========================
+   tt       24.1      43.60 to 43.86%      29.5       21.9       lobuf_ideal, schematic
+   ff_cold  14.3      46.25 to 46.32%      20.7       16.3       lobuf_ideal, schematic
+   ss_hot   46.5      37.44 to 38.16%      44.2       33.3       startup, extracted core
+   =======  ========  ===================  =========  =========  =========================
+
+   At ss_hot with vdd_lo 60 mV low the startup bench gives 49.3 ps, 36.57 to
+   37.34% and a 55.7 ps rise, and every phase toggles rail to rail from
+   36.1 ns after the ramp starts.
+
+Pre-driver trip skewed toward the PMOS
+   An inverter of 10 um NMOS and 32 um PMOS after the slicer held the sliced
+   phase high for longer than half the period, so the gate's conduction no
+   longer waited for its own sliced phase to rise. At ss_hot with vdd_lo
+   60 mV low the slicer's swing no longer reached the raised trip point, and
+   lo90 and lo270 stayed latched, one low and one high (startup, ss_hot,
+   extracted core, skew case). The inverter is back to the slicer's own
+   2:1 ratio.
+
+Slicer input too slow at ss_hot
+   The slicer and its inverter limit the edges at ss_hot, because the second
+   stage delivers a near rail-to-rail sine whose slope at mid-rail is only
+   about 7 mV/ps, and an inverter at its trip point draws little current
+   there. A wider slicer loads the 75 fF coupling capacitor and its edges
+   did not improve. A resistor between the partner pin and the partner gates
+   was tried to add a delay that varies less over the corners than the
+   devices do, but it slowed the partner gates at ss_hot as much as it
+   delayed them at ff_cold, and it was not kept.
 
 Buffer current against its load
    The dynamic current of a node is about 1.5 C V f, 4.7 uA per fF at tt
@@ -242,8 +276,10 @@ Buffer current against its load
    front end               MB, stage 1, stage 2 and slicer class-A bias    static    0.2
    ======================  ==============================================  ========  ========
 
-   The estimate is 1.3 mA. The deck reads 1.31 mA per buffer with the LO at
-   0.25 V per phase, against the budget of 1 mA, and 1.08 mA with the LO off.
+   The estimate was 1.3 mA for the first NAND, and the deck read 1.31 mA per
+   buffer with the LO at 0.25 V per phase and 1.08 mA with the LO off. With
+   the 48 um PMOS and the 32 um stack the deck reads 2.01 mA per buffer and
+   1.40 mA with the LO off, against the budget of 1 mA.
    The idle current is the slicer at its trip point holding MN4, MP4 and the
    NAND near mid-rail. A slicer that rests at a rail with the LO off, and a
    partner input that loads the complementary phase less, are the cuts that
