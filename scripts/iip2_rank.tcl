@@ -27,7 +27,7 @@ set cases {
     input_cg      xrfcore.xrfin.xm1   sg13_lv_nmos  40   0.13  2
     input_cs      xrfcore.xrfin.xm2   sg13_lv_nmos  40   0.13  2
     if_pair       xifamp.xm1a         sg13_lv_nmos  20   0.13  18
-    buffer_lo0    xbuf0.xmn5     sg13_lv_nmos  22   0.13  4
+    buffer_lo0    xbuf0.xmna          sg13_lv_nmos  32   0.13  4
 }
 
 # copy the deck with one threshold moved after every reset
