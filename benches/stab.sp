@@ -37,10 +37,11 @@ xcopy3 xbuf0.stage3 back3 0 rppd w=0.5u l=80u
 vinj3 xbuf0.gate3 back3 dc 0 ac 0
 iinj3 0 xbuf0.gate3 dc 0 ac 0
 
-* Raise gmin tenfold, to 10 pS on every node, so the operating point converges at
-* ss_cold. With the feedback resistors opened, gmin stepping failed there
-* from the default 1 pS; 10 pS is over six decades under the 42 kohm loops.
-.option gmin=1e-11
+* Tie every node to ground through 10 Gohm so the operating point converges
+* at ss_cold with the extracted core. With the feedback resistors opened, gmin
+* and source stepping both failed there; the shunt is over five decades above
+* the 42 kohm loops.
+.option rshunt=1e10
 
 .control
 set wr_singlescale
