@@ -6,7 +6,9 @@ output with its LO at half the RF. A class-AB input stage drives a switching
 quad of 16 PMOS switches through two tank inductors, the quad commutates the
 tail currents at twice the LO frequency, and an R-loaded pair drives the
 baseband filter. The LO path splits a single 50 ohm LO into four quadrature
-phases and squares them up in self-biased buffers. The input stage and the
+phases, and each buffer squares its phase up and ends in a NAND closed on
+the complementary gate, so the switches break before they make. The input
+stage and the
 quad are one drawn cell, figlo_rfcore, and every figure below is taken with
 that cell extracted.
 
@@ -43,28 +45,26 @@ dBm is the power available from the 50 ohm source.
 ============================================  ============  ======================  ==================  ============
 Parameter                                     Typical (tt)  Worst corner            Limit               Bench
 ============================================  ============  ======================  ==================  ============
-Conversion gain                               13.61 dB      13.61 dB (tt)           at least 6 dB       conv
-Gain at 2 LO over the LO plus IF response     59.8 dB       51.7 dB (ff_cold)       at least 25 dB      conv
-LO-to-RF isolation at 2.6 GHz                 103.3 dB      96.8 dB (ff_cold)       at least 40 dB      iso
-LO-to-RF isolation at 5.2 GHz                 79.2 dB       69.5 dB (ss_cold)       at least 40 dB      iso
-Isolation at 2.6 GHz, worst of 10 seeds       83.6 dB                               at least 40 dB      iso, tt
-Isolation at 5.2 GHz, worst of 10 seeds       70.9 dB                               at least 40 dB      iso, tt
-IF offset, mean and 3 sigma of 10 seeds       -14.3/+17.4                           within 25 mV        iso, tt
-S11 at 5.25 GHz                               -12.94 dB     -12.72 dB (ss_hot)      at most -10 dB      conv
-Gain change at -22 dBm                        -0.13 dB      -0.20 dB (ss_hot)       within 1 dB         conv
-IIP3, tones at 5.25 and 5.26 GHz              -5.62 dBm                             at least -12 dBm    iip3 (stretch)
-Supply power with bench bias                  18.25 mW                              at most 20 mW       conv, tt
-LO buffer loop phase margin                   80.8 deg      80.1 deg (ff_cold)      at least 45 deg     stab
-Start-up after a 10 ns supply ramp            16.1 ns       42.3 ns (ss_cold)       at most 100 ns      startup
-Model gain less the transistors' gain         -0.004 dB     -0.008 dB (ss_cold)     within 0.5 dB       model
+Conversion gain                               17.22 dB      14.78 dB (ss_hot)       at least 6 dB       conv
+Gain at 2 LO over the LO plus IF response     59.4 dB       53.2 dB (ss_cold)       at least 25 dB      conv
+LO-to-RF isolation at 2.6 GHz                 120.1 dB      114.1 dB (ff_cold)      at least 40 dB      iso
+LO-to-RF isolation at 5.2 GHz                 103.6 dB      75.8 dB (ss_cold)       at least 40 dB      iso
+Isolation at 2.6 GHz, worst of 10 seeds       ISO_LO_DS                             at least 40 dB      iso, tt
+Isolation at 5.2 GHz, worst of 10 seeds       ISO_2LO_DS                            at least 40 dB      iso, tt
+IF offset, mean and 3 sigma of 10 seeds       OFFSET_DS                             within 25 mV        iso, tt
+S11 at 5.25 GHz                               -12.90 dB     -12.37 dB (ss_hot)      at most -10 dB      conv
+Gain change at -22 dBm                        -0.35 dB      -0.46 dB (ss_hot)       within 1 dB         conv
+IIP3, tones at 5.25 and 5.26 GHz              -7.91 dBm                             at least -12 dBm    iip3 (stretch)
+Supply power with bench bias                  17.00 mW                              at most 20 mW       conv, tt
+LO buffer loop phase margin                   64.5 deg      64.5 deg (tt)           at least 45 deg     stab
+Start-up after a 10 ns supply ramp            16.9 ns       28.0 ns (ss_cold)       at most 100 ns      startup
+Model gain less the transistors' gain         -0.005 dB     -0.007 dB (ss_hot)      within 0.5 dB       model
 ============================================  ============  ======================  ==================  ============
 
-The input-referred 1 dB compression point is about -14.4 dBm at tt
-(channel transients on the extracted core, doc/model_sweeps.rst). Supply
-currents at tt with the LO on (conv, extracted core): input stage and core
-2.18 mA, LO path 11.59 mA, IF amplifier 1.44 mA, bias included. The
-two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is +24.97 dBm for
-the worst of 10 seeds (iip2, tt, schematic), under the project's +30 dBm
+Supply currents at tt with the LO on (conv, extracted core): input stage and
+core 2.18 mA, LO path 10.55 mA, IF amplifier 1.44 mA, bias included. The
+two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is IIP2_DS for the
+worst of 10 seeds (iip2, tt, schematic), against the project's +30 dBm
 (doc/iip2.rst).
 
 Pins
@@ -99,36 +99,22 @@ filter's input must accept that common mode.
 
 The RF is converted with the LO at half its frequency: an input at
 2 fLO + fIF appears at fIF. Keep the LO at (fRF - fIF) / 2 as you tune the
-channel. The LO buffers drive the quad's gates rail to rail, and each gate lies below
-the switches' conduction level for 45.2 to 52.5% of the LO period depending
-on the corner (conv, extracted core). Complementary gates overlap below that
-level by up to 10.5 ps at tt, ss_hot and ff_cold, and leave a 10.4 ps gap at
-ss_cold, which is why the gain is highest there. The four phases are 90 degrees apart within
-3.4 degrees at tt and 6.8 degrees at ss_cold (startup bench).
-
-.. image:: plots/lo_gates_tt.png
-
-.. image:: plots/lo_gates_ss_cold.png
-
-The IF output at -22 dBm shows the 50 MHz tone with the 5.25 GHz port voltage
-behind it.
-
-.. image:: plots/if_output_tt.png
-
-Gain against RF frequency with the LO tracking, and against input power at
-5.25 GHz, both from the model at tt with channel transients on the extracted
-core as points (doc/model_sweeps.rst):
-
-.. image:: plots/gain_frequency.png
-
-.. image:: plots/gain_power.png
+channel. The LO buffers drive the quad's gates rail to rail. Complementary
+gates are never both below the switches' conduction level: the gap is
+14.8 ps (ff_cold) to 56.5 ps (ss_cold), 14.0 ps or more with vdd_lo 60 mV
+low, and each gate lies below the level for 43.4 to 43.6% of the period at
+tt, 37.6 to 38.0% at ss_hot, 34.9 to 35.4% at ss_cold and 46.0 to 46.3% at
+ff_cold, whatever the LO level within 3 dB (startup, extracted core). The
+four phases are 90 degrees apart within 0.3 degrees at tt and 6.3 degrees at
+ss_cold (conv). README.md gives the timing of every case.
 
 Return each section to its own ground pin (vss_rf, vss_lo, vss_if) and join
 them off chip. The LO port returns 6.3 mA peak through the splitter, and a
 bond shared by the LO and RF sections drops the isolation to about 23 dB
 (sim/channel/iso_ground.sp, doc/design_review.rst, L1). Bond both vss_rf
 pads: with one vss_rf bond the isolation at 5.2 GHz falls to 43.5 dB at
-ff_cold (R3-4).
+ff_cold (R3-4). These bond runs were made with the earlier LO path and
+20 um switches and were not run again.
 
 Real-number model
 -----------------
@@ -193,7 +179,7 @@ for inputs up to about its 1 dB compression point, for RF within the band
 that its band-pass was fitted to, and with the LO at 0 dBm. It carries no
 noise, no image from other LO harmonics, no dependence of leakage and offset
 on LO power, and no start-up: its outputs are valid from the first step.
-Its gain change at -22 dBm is about 0.05 dB larger than the transistors',
+Its gain change at -22 dBm is 0.05 to 0.11 dB larger than the transistors',
 because the input stage loses almost no gain to one tone while it still makes
 third-order products under two (doc/design_notes.rst, real-number model).
 
@@ -206,14 +192,14 @@ Corner   Model gain  Transistors  gain_error_db  Rejection,       Gain change at
                                                  model / conv     -22 dBm, model /  / 5.2 GHz,      model / iso    model
                                                                   conv              model
 =======  ==========  ===========  =============  ===============  ================  ==============  =============  =========
-tt       13.645 dB   13.649 dB    -0.004 dB      60.0 / 60.0 dB   -0.17 / -0.12 dB  102.2 / 77.6    0.14 / 0.15    -4.96 dBm
+tt       17.217 dB   17.222 dB    -0.005 dB      59.4 / 59.4 dB   -0.46 / -0.35 dB  122.2 / 104.2   0.01 / 0.01    -9.31 dBm
                                                                                     dB              mV
-ss_hot   13.568 dB   13.574 dB    -0.006 dB      68.7 / 68.0 dB   -0.25 / -0.19 dB  110.0 / 70.8    0.13 / 0.11    -6.62 dBm
+ss_hot   14.774 dB   14.781 dB    -0.007 dB      58.3 / 58.4 dB   -0.51 / -0.46 dB  124.6 / 78.0    0.20 / 0.20    -9.79 dBm
                                                                                     dB              mV
-ss_cold  16.985 dB   16.993 dB    -0.008 dB      64.5 / 64.6 dB   -0.25 / -0.17 dB  109.9 / 67.7    0.52 / 0.48    -6.74 dBm
+ss_cold  17.428 dB   17.433 dB    -0.005 dB      53.2 / 53.2 dB   -0.34 / -0.28 dB  123.1 / 75.8    0.17 / 0.16    -8.03 dBm
                                                                                     dB              mV
-ff_cold  13.982 dB   13.984 dB    -0.002 dB      53.2 / 53.1 dB   -0.09 / -0.10 dB  96.5 / 86.3 dB  1.02 / 1.01    -2.12 dBm
-                                                                                                    mV
+ff_cold  17.353 dB   17.357 dB    -0.004 dB      55.7 / 55.7 dB   -0.36 / -0.27 dB  113.8 / 85.1    -0.28 / -0.28  -8.21 dBm
+                                                                                    dB              mV
 =======  ==========  ===========  =============  ===============  ================  ==============  =============  =========
 
 The testbench model/figlo_tb.sv checks the model against its own parameters:

@@ -379,12 +379,14 @@ Non-overlap driver too slow at ss_hot and ss_cold
    =======  ========  ===================  =========  =========  =========================
    tt       24.1      43.60 to 43.86%      29.5       21.9       lobuf_ideal, schematic
    ff_cold  14.3      46.25 to 46.32%      20.7       16.3       lobuf_ideal, schematic
-   ss_hot   46.5      37.44 to 38.16%      44.2       33.3       startup, extracted core
+   ss_hot   46.6      37.63 to 37.97%      43.5       32.9       startup, extracted core
    =======  ========  ===================  =========  =========  =========================
 
-   At ss_hot with vdd_lo 60 mV low the startup bench gives 49.3 ps, 36.57 to
-   37.34% and a 55.7 ps rise, and every phase toggles rail to rail from
-   36.1 ns after the ramp starts.
+   At ss_hot with vdd_lo 60 mV low the startup bench gives 49.7 ps, 36.74 to
+   37.18% and a 53.7 ps rise, and every phase toggles rail to rail 26.1 ns
+   after the ramp starts. Three sizings of the stack and the partner PMOS
+   were tried (16 and 32 um stacks, partner PMOS of 2, 4, 8 and 16 um), and none
+   holds the window at both ss_hot and ff_cold, so the window stays open.
 
 Pre-driver trip skewed toward the PMOS
    An inverter of 10 um NMOS and 32 um PMOS after the slicer held the sliced
@@ -424,6 +426,11 @@ Buffer current against its load
    buffer with the LO at 0.25 V per phase and 1.08 mA with the LO off. With
    the 48 um PMOS and the 32 um stack the deck reads 2.01 mA per buffer and
    1.40 mA with the LO off, against the budget of 1 mA.
+   With the final sizes the estimate is 0.80 mA at out, about 0.5 mA at
+   sliced (110 fF of NAND gates and drains), 0.2 mA at stage3 (45 fF) and
+   0.2 mA of front-end bias, a floor of about 1.7 mA. The 48 um pull-up is
+   what the 40 ps rise at ss_hot asks into 170 fF, so 1 mA needs a lighter
+   gate load, not a leaner chain.
    The idle current is the slicer at its trip point holding MN4, MP4 and the
    NAND near mid-rail. A slicer that rests at a rail with the LO off, and a
    partner input that loads the complementary phase less, are the cuts that

@@ -26,17 +26,17 @@ Findings
      - Make-before-break LO (53% low time) joins mix_p to mix_n through two
        paths for about 12% of a period, 2 to 4 dB of gain lost
      - serious
-     - Break before make, each gate low 46 to 49%; overlap term in the gain
-       budget
+     - Break before make, judged at the switches' conduction level (Q1, R3-6):
+       complementary gates never both below it, a gap of at least 5 ps, each
+       gate below it for 37.5 to 45% of the period
      - sim/core/core_overlap.sp (pulse LO at 47% and 53%, schematic, before
-       the tank damping resistor and the retune): gain 14.6 to 10.9 dB at tt
-       and 14.1 to 11.2 dB at ss_hot. The startup bench prints each gate's
-       low time: 49.1 to 49.4% at tt, 47.3 to 48.2% at ss_hot, 44.9 to 46.3%
-       at ss_cold, 48.8 to 49.4% at ff_cold, complementary phases within
-       0.25%. **Open**: the window is missed by up to 0.4% at tt and ff_cold
-       and by 1.1% at ss_cold. Two duty-cycle loops were tried and not kept
-       (doc/design_notes.rst). The gain row holds with 7.6 dB of margin
-       (13.6 dB at ss_hot, the lowest corner).
+       the tank damping resistor and the retune): gain 14.6 to 10.9 dB at tt.
+       The buffers now end in a cross-coupled NAND closed on the
+       complementary gate. conv, extracted: gap 15.2 ps (ff_cold) to 57.5 ps
+       (ss_cold), so the paths break before they make at every corner. The
+       time below the level is 43.20 to 43.43% at tt but 37.41% at ss_hot,
+       34.73% at ss_cold and 46.19% at ff_cold; **open** against the window
+       (plan:lo_window, R4-1).
    * - DR2
      - A long-channel first inverter trips 40 to 100 mV off its minimum-length
        follower, moving the low time 2 to 7%
@@ -293,17 +293,17 @@ balanced input stage and the new layout unless a run says otherwise.
      - No window at vdd/2 holds the conduction-level rule at every corner
      - serious
      - Window stated at the conduction level only; last stage's trip point tracks the switches' threshold
-     - The gap is printed at the conduction level (R3-6), also with vdd_lo 60 mV low: -7.5 ps at ss_hot and -13.2 ps at ff_cold (conv, make crossings). The tracking last stage is not built yet; **open** (plan:lo_gap).
+     - The NAND's partner input is held high by an lv PMOS from the partner gate, so the gate is released when the partner's PMOS, of the switches' kind, turns off. conv and startup print the gap at the conduction level: 15.2 ps or more at every corner, 14.0 ps at ff_cold and 49.7 ps at ss_hot with vdd_lo 60 mV low (startup). The gap is met; the window is **open** (plan:lo_window).
    * - Q2
      - LO path budget under its physical floor
      - serious
      - LO path at most 7 mA with a lighter load
-     - conv prints each block's current at tt: LO path 11.59 mA, input stage 2.18 mA, IF amplifier 1.44 mA. Not yet built; the LO path redesign carries it.
+     - Quad switches 10 um: each phase switches 70.3 to 71.6 fF at tt (sim/core/lo_load.sp, extracted), and the core gains 9.36 to 10.92 dB (rfcore bench, four corners) against 8.16 to 9.67 dB with 20 um. conv, tt: LO path 10.55 mA (splitter 2.41 mA, buffers 2.0 mA each), input stage 2.18 mA, IF amplifier 1.44 mA, 17.00 mW. **Open** against 7 mA (plan:lo_current).
    * - Q3
      - The Q quad loads the I channel
      - serious
      - I and Q paths conduct in turn, 37.5% low time
-     - The quadrature mode is not built yet; no run.
+     - The quadrature mode is not built yet; no run. Its buffer setting is listed in signoff/pending (quadrature_setting).
    * - Q4
      - IIP2 row without a measurement floor
      - serious
@@ -365,6 +365,84 @@ extraction), after is ``make test`` and the runs named.
    * - core_gain (rfcore bench, tt)
      - 8.31 dB, 8.00 to 9.52 dB over the corners
      - 8.30 dB, 8.16 to 9.67 dB over the corners
+
+Review of the silicon-ready core and of the LO path plan
+--------------------------------------------------------
+
+A review of the silicon-ready core (R4-1 to R4-7) and of the plan for the LO
+path at 7 mA (LP1 to LP5) found these cases. Figures come from ``make test``
+at the final commit (the LO path and IF amplifier as schematics, figlo_rfcore
+extracted) unless a run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R4-1
+     - Complementary phases overlap below the conduction level at tt, ss_hot and ff_cold
+     - serious
+     - Time below the conduction level set by a cross-coupled NAND closed on the complementary gate (the buffer's partner pin)
+     - conv, extracted: gap 25.6, 47.7, 57.5 and 15.2 ps at tt, ss_hot, ss_cold and ff_cold; time below the level 43.20 to 43.43%, 37.41 to 37.63%, 34.73 to 35.07% and 45.87 to 46.19%; complementary phases within 0.33% of the period. Gain 17.22, 14.78, 17.43 and 17.36 dB, 2.65 dB apart. The gap is met; **open**: the window at ss_hot, ss_cold and ff_cold and the 2 dB spread (plan:lo_window, plan:gain_spread).
+   * - R4-2
+     - Quadrature error measured on the LO path alone
+     - serious
+     - conv prints the quadrature error from the gates' fundamentals
+     - conv, extracted: 0.31, 4.66, 6.26 and 4.61 deg at tt, ss_hot, ss_cold and ff_cold; startup agrees within 0.2 deg. **Open** at three corners (plan:lo_quadrature): the polyphase's I and Q amplitudes differ by omega R C, 18 to 25% at those corners.
+   * - R4-3
+     - Crossings predate the balanced input stage
+     - moderate, a record
+     - make crossings again
+     - doc/crossings.rst, run at the final commit: CROSSINGS_RESULT
+   * - R4-4
+     - README model table from an older run
+     - minor, a record
+     - Every figure in the README and datasheet from one named run
+     - The README and datasheet figures come from ``make test`` at the final commit; the model table from its model bench.
+   * - R4-5
+     - CI time depends on the machine
+     - moderate
+     - Wall time and CPU minutes in the README, CPU of each configuration
+     - README, CI time: CI_RESULT
+   * - R4-6
+     - IIP2 attributed to mismatch without a split
+     - serious
+     - Sensitivity to one device's threshold at a time, ranked
+     - make iip2-rank (doc/iip2.rst): the IF pair sets the product, RANK_RESULT
+   * - R4-7
+     - IIP2 bench floor hides small products
+     - serious
+     - Four runs a seed, X12 - X1 - X2 + X0, floor from the same combination at fourth-order bins
+     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor IIP2_FLOOR
+   * - LP1
+     - The quadrature mode's low time leaves no gap between I and Q paths
+     - serious
+     - A 33 to 34% setting of the same buffer with its spread
+     - **Not built** (signoff/pending, quadrature_setting). The present window spreads 34.7 to 46.2% over the corners, so a delay-based setting would spread as much.
+   * - LP2
+     - A duty loop would be read while it settles
+     - serious
+     - Startup prints the time until every gate's low time is within 0.5% of the period of its final value
+     - The non-overlap stage has no loop to settle. startup, extracted core: settled 35.8, 43.1, 43.1 and 30.0 ns after the ramp starts at tt, ss_hot, ss_cold and ff_cold, and 11.5, 18.5, 18.8 and 6.9 ns after an LO that starts 25 ns into the run. Met.
+   * - LP3
+     - The IIP2 subtraction leaves the LO-only term in
+     - serious
+     - Four runs a seed with an LO-only run
+     - tests/measure.test, iip2-common-term: a 10 MHz term common to every run and each tone's spread cancel to the product within 0.001 uV. IIP2_CPU
+   * - LP4
+     - Buffer and splitter budgets under their floors
+     - serious
+     - Budgets derived from the floors, the load cuts named
+     - conv, tt: LO path 10.55 mA, input stage 2.18 mA, IF amplifier 1.44 mA, 17.00 mW. Splitter 2.41 mA, within 3 mA (passive termination, push-pull drive). Buffer 2.0 mA against 1 mA, its floor about 1.7 mA from the 48 um pull-up that the ss_hot edge needs into 170 fF (doc/design_notes.rst). **Open** (plan:lo_current).
+   * - LP5
+     - The CPU cap for the drawn LO path cannot hold
+     - serious
+     - Cost timed on a finger-expanded LO path; LO-level and skew cases in startup
+     - conv at tt, extracted core: 187.6 CPU s with the LO path as schematic, 285.7 CPU s with one device per finger (``scripts/blocksim.tcl --fingers``, 161 fingers), 1.52 times. The finger expansion also moves the LO current to 11.79 mA and the gap to 30.6 ps, from the extra drain area. The weak, strong and skew cases run in startup.
 
 Planted circuit faults
 ----------------------

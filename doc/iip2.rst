@@ -148,3 +148,41 @@ The balanced tails did not lift the worst seed: it is now 24.97 dBm (seed 1),
 and five of the nine measured seeds lie under +30 dBm. The products spread
 over the seeds as before, so mismatch, not the tails' systematic imbalance,
 sets the figure. The row stays open in signoff/pending with this figure.
+
+Contributors
+------------
+
+``make iip2-rank`` moves the threshold of one device at a time by 5 mV
+(``alter`` of the instance's delvto after every reset, on the schematic at
+tt without mismatch), runs the four-run bench for each, and ranks each kind
+of device by the spread of the 10 MHz product that its mismatch gives: the
+change of the complex product from the unshifted run's, scaled to the kit's
+threshold sigma of one instance (3.9 mV um for lv NMOS and 2.2 mV um for lv
+PMOS over the square root of W L) and summed in power over the instances of
+that kind. The run was made with the 10 um switches and the new splitter and
+polyphase, before the buffers gained their non-overlap stage (the buffer
+case moved the old buffer's last NMOS, 22 um):
+
+============  ==========  ========  ==========  ========  ===========  ==========
+Case          Product     Floor     Change      Sigma     Instances    Spread
+============  ==========  ========  ==========  ========  ===========  ==========
+none          0.309 uV    0.049 uV
+if_pair       13.366 uV   0.360 uV  13.676 uV   2.42 mV   18           28.07 uV
+switch_upper  0.588 uV    0.069 uV  0.279 uV    1.93 mV   8            0.304 uV
+switch_lower  0.452 uV    0.058 uV  0.143 uV    1.93 mV   8            0.156 uV
+buffer_lo0    0.473 uV    0.074 uV  0.164 uV    2.31 mV   4            0.151 uV
+input_cs      0.251 uV    0.307 uV  0.059 uV    1.71 mV   2            0.028 uV
+input_cg      0.283 uV    0.047 uV  0.027 uV    1.71 mV   2            0.013 uV
+============  ==========  ========  ==========  ========  ===========  ==========
+
+The IF pair sets the product: its spread is 92 times the upper switches' and about 190
+times one buffer's. The switches narrowed to 10 um therefore cost little
+IIP2, and the input stage's tails, which the earlier seeds were suspected
+of, contribute least. A 28 uV product against the 55 mV wanted output is
++35.8 dBm at one sigma, so the worst of 10 seeds, about two sigma, lands
+near +30 dBm. The mend is a larger IF pair (the threshold sigma falls with
+the square root of its area) or a pair drawn with its devices interleaved;
+the IF amplifier is not drawn yet, and its sizes were not changed here.
+
+Without mismatch the product is 0.31 uV over a floor of 0.049 uV, an IIP2
+of +75.0 dBm, so the systematic part of the channel's IIP2 is now measured.

@@ -9,6 +9,11 @@ scripts/blocksim.tcl, extracted core, 40 ns window after 20 ns). Each model
 point is one run of the testbench's point mode (model/figlo_tb.sv, 200 ns
 window after 20 ns).
 
+The records below were made on the design before the quad's switches were
+narrowed to 10 um and the LO path was redesigned, when the channel gained
+13.6 dB at tt. They were not run again on the present design, whose gain
+at tt is 17.2 dB.
+
 Gain against RF frequency
 -------------------------
 

@@ -18,7 +18,7 @@ technology" (Analog Integrated Circuits and Signal Processing, 2006) to a
                  2 tank inductors to vdd_rf       lo0..lo270
                  2.2 nH, Q 8                      │
  lo_in ──> figlo_losplit ──lo_p/lo_n──> figlo_polyphase ──ph0..ph270──> 4 x figlo_lobuf
-  50 ohm   class-AB + pair        RC one stage, rppd + cap_cmim      self-biased inverters
+  50 ohm   balun, pair, push-pull RC one stage, rppd + cap_cmim      front end, cross-coupled NAND
 ```
 
 The input stage turns the RF port voltage into two anti-phase currents at the
@@ -26,9 +26,10 @@ tails of the switching quad. Each tail is tied to its section supply by a
 tank inductor that resonates with the tail capacitance near 5.25 GHz. The
 quad commutates each tail current between the IF nodes at twice the LO
 frequency: each conducting path is a series pair of PMOS switches gated by two
-adjacent LO phases, so it conducts only while both phases are low. The LO
-buffers keep each gate low for just under half the period, so the paths break
-before they make.
+adjacent LO phases, so it conducts only while both phases are low. Each LO
+buffer ends in a NAND whose second input is the complementary phase's gate,
+so a gate can fall only after its complement has risen above the switches'
+conduction level, and the paths break before they make at every corner.
 
 The input stage and the quad are drawn in Magic as one cell, figlo_rfcore,
 with the tail wires between them and the LO feeds, and every sign-off bench
@@ -45,28 +46,70 @@ amplifier as schematics, at tt, ss_hot, ss_cold and ff_cold. The three rows
 over mismatch are judged as the specification says, on the schematic, by
 `signoff run signoff/figlo_mismatch.toml`, which lists every cell as its
 schematic and runs 10 fixed seeds at tt. The figures below come from one
-`make test` run. Beside each worst extracted figure is the schematic figure
-of the same bench at tt (`signoff sim signoff/figlo.toml conv --corner tt
---schematic`) where it was run.
+sign-off run of each configuration at the final commit.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Conversion gain at tt (function) | at least 6 dB | 13.61 dB (schematic 12.58 dB) | conv, tt, extracted |
-| Conversion gain | at least 6 dB | 13.61 dB, up to 17.20 dB at ss_cold | conv, tt, extracted |
-| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 51.7 dB | conv, ff_cold, extracted |
-| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 96.8 dB | iso, ff_cold, extracted |
-| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 69.5 dB | iso, ss_cold, extracted |
-| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 83.6 dB | iso, tt seed 10, schematic |
-| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 70.9 dB | iso, tt seed 8, schematic |
-| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -14.3 to +17.4 mV | iso, tt, schematic |
-| S11 at 5.25 GHz | at most -10 dB | -12.72 dB (schematic -15.68 dB at tt) | conv, ss_hot, extracted |
-| Gain change at -22 dBm | within 1 dB | -0.20 dB | conv, ss_hot, extracted |
-| Power with bench bias, typical | at most 20 mW | 18.25 mW | conv, tt, extracted |
-| IIP3, stretch, typical | at least -12 dBm | -5.62 dBm | iip3, tt, schematic |
-| Phase margin of the buffer self-bias loops | at least 45 deg | 80.1 deg | stab, ff_cold |
-| Start-up after a 10 ns supply ramp | at most 100 ns | 42.3 ns | startup, ss_cold, extracted core as load |
-| Model gain against the transistors | within 0.5 dB | -0.008 dB | model, ss_cold |
-| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | +24.97 dBm, seed 8 refused | iip2, tt seed 1, schematic |
+| Conversion gain at tt (function) | at least 6 dB | 17.22 dB | conv, tt, extracted |
+| Conversion gain | at least 6 dB | 14.78 dB, up to 17.43 dB at ss_cold | conv, ss_hot, extracted |
+| Gain at 2 LO over the response at LO plus IF | at least 25 dB | 53.2 dB | conv, ss_cold, extracted |
+| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 114.1 dB | iso, ff_cold, extracted |
+| LO-to-RF isolation at 5.2 GHz | at least 40 dB | 75.8 dB | iso, ss_cold, extracted |
+| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | ISO_LO_SEED | iso, tt, schematic |
+| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | ISO_2LO_SEED | iso, tt, schematic |
+| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | OFFSET_SEED | iso, tt, schematic |
+| S11 at 5.25 GHz | at most -10 dB | -12.37 dB | conv, ss_hot, extracted |
+| Gain change at -22 dBm | within 1 dB | -0.46 dB | conv, ss_hot, extracted |
+| Power with bench bias, typical | at most 20 mW | 17.00 mW | conv, tt, extracted |
+| IIP3, stretch, typical | at least -12 dBm | -7.91 dBm | iip3, tt, extracted |
+| Phase margin of the buffer self-bias loops | at least 45 deg | 64.5 deg | stab, tt |
+| Start-up after a 10 ns supply ramp | at most 100 ns | 28.0 ns | startup, ss_cold, extracted core as load |
+| Model gain against the transistors | within 0.5 dB | -0.007 dB | model, ss_hot |
+| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | IIP2_SEED | iip2, tt, schematic |
+
+Block currents at tt with the LO at 0 dBm, bias included, against the plan's
+budgets (conv, tt, extracted core; the splitter and buffer split from
+sim/lo/losplit_path.sp and sim/lo/lobuf_ideal.sp at tt):
+
+| Block | Current | Budget |
+|---|---|---|
+| Input stage and quad (vdd_rf) | 2.18 mA | |
+| LO path (vdd_lo) | 10.55 mA | at most 7 mA |
+| LO splitter | 2.41 mA | at most 3 mA |
+| Each LO buffer | 2.0 mA | at most 1 mA |
+| IF amplifier (vdd_if) | 1.44 mA | |
+| Channel power at 1.2 V | 17.00 mW | at most 13 mW (plan), 20 mW (specification) |
+
+The LO path is 1.0 mA under the earlier 11.59 mA, but the buffers miss
+their budget: a 40 ps rise at ss_hot into the 170 fF of each phase asks a
+48 um pull-up, which puts a buffer's floor near 1.7 mA
+(doc/design_notes.rst).
+
+LO timing at the switches' conduction level, with the extracted core as the
+load (startup for the cases, conv for the gain and the conv columns):
+
+| Corner and case | Time below the level | Gap | Rise / fall (20-80%) | Quadrature error | Gain (conv) |
+|---|---|---|---|---|---|
+| tt | 43.37 to 43.64% (conv 43.20 to 43.43%) | 24.9 ps | 29.7 / 22.2 ps | 0.29 deg (conv 0.31) | 17.22 dB |
+| tt, LO 3 dB weak / strong | 43.40 to 43.61% / 43.43 to 43.59% | 24.9 / 24.9 ps | 29.7 / 22.2 ps | 0.04 / 0.69 deg | |
+| tt, vdd_lo 60 mV low | 43.45 to 43.64% | 24.7 ps | 32.1 / 24.5 ps | 0.56 deg | |
+| ss_hot | 37.63 to 37.97% (conv 37.41 to 37.63%) | 46.6 ps | 43.5 / 32.9 ps | 4.51 deg (conv 4.66) | 14.78 dB |
+| ss_hot, LO 3 dB weak / strong | 37.66 to 37.90% / 37.72 to 38.05% | 46.6 / 46.6 ps | 43.8 / 43.5 ps rise | 4.25 / 5.34 deg | |
+| ss_hot, vdd_lo 60 mV low | 36.74 to 37.18% | 49.7 ps | 53.7 / 40.9 ps | 5.41 deg | |
+| ss_cold | 34.92 to 35.39% (conv 34.73 to 35.07%) | 56.5 ps | 39.5 / 30.6 ps | 6.12 deg (conv 6.26) | 17.43 dB |
+| ss_cold, LO 3 dB weak / strong | 34.95 to 35.37% / 35.08 to 35.50% | 56.6 / 56.5 ps | 39.6 / 39.4 ps rise | 5.40 / 7.14 deg | |
+| ss_cold, vdd_lo 60 mV low | 28.35 to 31.46% | 72.4 ps | 65.6 / 69.9 ps | 6.09 deg | |
+| ff_cold | 45.98 to 46.31% (conv 45.87 to 46.19%) | 14.8 ps | 20.8 / 16.4 ps | 4.61 deg (conv 4.61) | 17.36 dB |
+| ff_cold, LO 3 dB weak / strong | 46.02 to 46.27% / 46.00 to 46.29% | 14.8 / 14.8 ps | 20.8 / 20.8 ps rise | 4.48 / 4.75 deg | |
+| ff_cold, vdd_lo 60 mV low | 46.20 to 46.49% | 14.0 ps | 22.1 / 17.6 ps | 4.64 deg | |
+
+The paths break before they make in every case, with a gap of 14.0 ps or
+more, and the low time no longer moves with the LO level (0.15% of the period
+at most). The gain spreads 2.65 dB over the corners (14.78 to 17.43 dB), and
+the window of 37.5 to 45%, the 40 ps edges and the 3 degree quadrature are
+missed at the corners that signoff/pending lists. Complementary phases lie
+within 0.47% of the period of each other, except 0.66% at ss_cold with
+vdd_lo 60 mV low.
 
 signoff/figlo_rfcore.toml, of kind analog, runs DRC, LVS and extraction of
 figlo_rfin, figlo_quad and figlo_rfcore, and holds the drawn core alone to
@@ -91,21 +134,20 @@ input stage's tails carry equal DC current at every corner, because M3 is
 cascoded by M4 on M1's gate and so works at M2's drain voltage
 (doc/operating_points.rst).
 
-Two circuit faults are planted in copies by signoff/figlo.toml and both are
-caught: a PMOS gate resistor in figlo_lobuf returned to the buffer's output
-fails the loop margin (25.3 deg at ff_cold), and the IF amplifier's
-degeneration drawn with width and length swapped takes the gain at tt to
--8.63 dB, which the model bench carries into the model's gain (-8.635 dB,
-doc/design_review.rst, planted circuit faults). signoff/figlo.toml ends
-SIGNOFF PASS, and signoff/figlo_mismatch.toml ends SIGNOFF OPEN on its one
-unmet row, the project's IIP2. signoff/pending lists that row and the plan's
-budgets that are missed, each with its best figure: the break-before-make
-gap at the switches' conduction level, the LO edges, amplitude, second
-harmonic and quadrature, the tank's resonance, the extracted gain against the
-schematic, the gain at one corner crossing and the CPU time of the IIP2 run.
-No row of the locked specification is among them. doc/design_review.rst gives
-the runs behind them, and doc/crossings.rst the benches at the corner
-crossings and with one supply pin 60 mV low.
+Two circuit faults are planted in copies by signoff/figlo.toml. The IF
+amplifier's degeneration drawn with width and length swapped takes the gain
+at tt far under its 6 dB and is caught. A PMOS gate resistor in figlo_lobuf
+returned to the buffer's output leaves the stab bench without a figure,
+because the first stage loses its bias point, so signoff does not count it
+as caught, and signoff/pending lists it. signoff/figlo.toml and
+signoff/figlo_mismatch.toml end SIGNOFF OPEN on listed items only:
+MISMATCH_VERDICT. signoff/pending lists those items and the plan's budgets
+that are missed, each with its best figure: the LO window, gain spread,
+edges, quadrature, current, amplitude and second harmonic, the quadrature
+mode's buffer setting, the tank's resonance, EXTRA_PENDING. No row of the
+locked specification is among them. doc/design_review.rst gives the runs
+behind them, and doc/crossings.rst the benches at the corner crossings and
+with one supply pin 60 mV low.
 
 ## The model
 
@@ -124,28 +166,26 @@ datasheet (doc/datasheet.rst) says how to use it, and model/params/ holds
 the parameter set of each corner from the last sign-off run.
 
 Model against the transistors at each corner, from the model bench in the
-last `signoff run signoff/figlo.toml` (extracted core); the rejection and
-gain change beside the model's are the conv bench's, and the offset the iso
-bench's, in the same run:
+sign-off run of signoff/figlo.toml at the final commit (extracted core); the
+rejection and gain change beside the model's are the conv bench's, and the
+offset the iso bench's, in the same run:
 
 | Corner | Model gain | Transistors (channel transient) | gain_error_db | Rejection, model / conv | Gain change at -22 dBm, model / conv | Isolation 2.6 / 5.2 GHz, model | IF offset, model / iso | IIP3, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13.645 dB | 13.649 dB | -0.004 dB | 60.0 / 60.0 dB | -0.17 / -0.12 dB | 102.2 / 77.6 dB | 0.14 / 0.15 mV | -4.96 dBm |
-| ss_hot | 13.568 dB | 13.574 dB | -0.006 dB | 68.7 / 68.0 dB | -0.25 / -0.19 dB | 110.0 / 70.8 dB | 0.13 / 0.11 mV | -6.62 dBm |
-| ss_cold | 16.985 dB | 16.993 dB | -0.008 dB | 64.5 / 64.6 dB | -0.25 / -0.17 dB | 109.9 / 67.7 dB | 0.52 / 0.48 mV | -6.74 dBm |
-| ff_cold | 13.982 dB | 13.984 dB | -0.002 dB | 53.2 / 53.1 dB | -0.09 / -0.10 dB | 96.5 / 86.3 dB | 1.02 / 1.01 mV | -2.12 dBm |
+| tt | 17.217 dB | 17.222 dB | -0.005 dB | 59.4 / 59.4 dB | -0.46 / -0.35 dB | 122.2 / 104.2 dB | 0.01 / 0.01 mV | -9.31 dBm |
+| ss_hot | 14.774 dB | 14.781 dB | -0.007 dB | 58.3 / 58.4 dB | -0.51 / -0.46 dB | 124.6 / 78.0 dB | 0.20 / 0.20 mV | -9.79 dBm |
+| ss_cold | 17.428 dB | 17.433 dB | -0.005 dB | 53.2 / 53.2 dB | -0.34 / -0.28 dB | 123.1 / 75.8 dB | 0.17 / 0.16 mV | -8.03 dBm |
+| ff_cold | 17.353 dB | 17.357 dB | -0.004 dB | 55.7 / 55.7 dB | -0.36 / -0.27 dB | 113.8 / 85.1 dB | -0.28 / -0.28 mV | -8.21 dBm |
 
-The model's gain against RF frequency and input power is recorded in
-doc/model_sweeps.rst, each curve against three channel transients.
+The model's gain against RF frequency and input power in
+doc/model_sweeps.rst is a record of the design before the 10 um switches and
+the new LO path, and was not run again.
 
-One conversion run at ss_cold on the extracted core (three 40 ns transients of
-the whole channel) takes 4 min 16 s of CPU, against 84 s with the core as a
-schematic. The model bench runs its block decks side by side and takes
-5 min 49 s of wall time and 16.4 CPU minutes at tt. In the last `bash .ci/run`
-in a fresh clone with an empty HOME, `make test` took 16 min 40 s of wall
-time on this 8-core machine, with 139 project tests passed. The same `make
-test` in the work tree took 14 min 53 s and 80.3 CPU minutes. The 10-seed
-IIP2 run takes 18.0 CPU minutes and 3 min 38 s of wall time on the schematic.
+CPU and wall time, this 8-core machine: one conversion run at tt on the
+extracted core takes 187.6 CPU seconds with the LO path as a schematic and
+285.7 with the LO path expanded to one device per finger
+(`scripts/blocksim.tcl benches/conv.sp tt --cells --extracted --fingers`),
+1.52 times, which is the cost to expect once figlo_lo is extracted. CI_TIMES
 
 ## Running it
 
