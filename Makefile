@@ -20,12 +20,23 @@ check: netlists
 	tclsh tests/all.tcl
 
 # whole sign-off, every configuration
+# The configurations run side by side, because the channel's corners and the
+# mismatch seeds each leave cores idle while the other's longest runs finish.
 signoff: netlists layout
+	@mkdir -p build/logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/logs/signoff_$$name.log"; \
+	  { signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status; } & \
+	done; wait
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # what CI does
 test: netlists check signoff

@@ -49,9 +49,9 @@ Conversion gain                               17.22 dB      14.78 dB (ss_hot)   
 Gain at 2 LO over the LO plus IF response     59.4 dB       53.2 dB (ss_cold)       at least 25 dB      conv
 LO-to-RF isolation at 2.6 GHz                 120.1 dB      114.1 dB (ff_cold)      at least 40 dB      iso
 LO-to-RF isolation at 5.2 GHz                 103.6 dB      75.8 dB (ss_cold)       at least 40 dB      iso
-Isolation at 2.6 GHz, worst of 10 seeds       ISO_LO_DS                             at least 40 dB      iso, tt
-Isolation at 5.2 GHz, worst of 10 seeds       ISO_2LO_DS                            at least 40 dB      iso, tt
-IF offset, mean and 3 sigma of 10 seeds       OFFSET_DS                             within 25 mV        iso, tt
+Isolation at 2.6 GHz, worst of 10 seeds       102.5 dB                              at least 40 dB      iso, tt
+Isolation at 5.2 GHz, worst of 10 seeds       77.7 dB                               at least 40 dB      iso, tt
+IF offset, mean and 3 sigma of 10 seeds       -15.1/+17.0                           within 25 mV        iso, tt
 S11 at 5.25 GHz                               -12.90 dB     -12.37 dB (ss_hot)      at most -10 dB      conv
 Gain change at -22 dBm                        -0.35 dB      -0.46 dB (ss_hot)       within 1 dB         conv
 IIP3, tones at 5.25 and 5.26 GHz              -7.91 dBm                             at least -12 dBm    iip3 (stretch)
@@ -63,7 +63,7 @@ Model gain less the transistors' gain         -0.005 dB     -0.007 dB (ss_hot)  
 
 Supply currents at tt with the LO on (conv, extracted core): input stage and
 core 2.18 mA, LO path 10.55 mA, IF amplifier 1.44 mA, bias included. The
-two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is IIP2_DS for the
+two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is +10.29 dBm for the
 worst of 10 seeds (iip2, tt, schematic), against the project's +30 dBm
 (doc/iip2.rst).
 

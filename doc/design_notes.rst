@@ -92,6 +92,21 @@ Compression at a corner crossing
    the same bench then gave -0.69 dB at ff_cold_wcs and -0.25 dB at tt. The
    channel gain at tt fell from 18.7 to 16.1 dB, still far above the 6 dB row.
 
+IIP2 floor from the solver
+   The four-run IIP2 combination read 5.3 uV at 20 and 30 MHz with a 5 ps
+   step and 10.4 uV with 4 ps (iip2, tt, schematic, no mismatch, 20 um
+   switches), more than the product. The solver cut steps wherever each
+   run's waveform asked, so
+   the four runs' errors did not cancel. A 2.5 ps step, which the solver
+   never cuts, brings the combination at 20 MHz to 0.03 uV.
+
+IIP2 floor on a fifth-order bin
+   With the 2.5 ps step the floor still read 3.4 uV at 30 MHz on the new
+   core, whatever device was shifted (make iip2-rank). The bin holds the
+   fifth-order product 3 f1 - 2 f2 - 2 fLO of the channel's compression.
+   The floor is now read at 20 and 90 MHz, fourth-order bins whose nearest
+   odd-order product is the seventh, where it is 0.05 uV.
+
 Resistor warnings in the sign-off logs
    Every channel run logs r3_cmc warnings "V(i1,c) voltage is greater than
    specified by vmax" for the IF amplifier's loads and degeneration (XR1 to

@@ -307,8 +307,8 @@ balanced input stage and the new layout unless a run says otherwise.
    * - Q4
      - IIP2 row without a measurement floor
      - serious
-     - One-tone floor 10 dB under the product or the figure is refused; tails equal by structure
-     - iip2 bench, tt, schematic, 10 seeds: worst +24.97 dBm (seed 1), seed 8 refused at 9.6 dB of margin (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2); 18.0 CPU minutes against about 15 (plan:cpu_iip2).
+     - A floor printed beside the product, 10 dB under it or the figure is refused; tails equal by structure
+     - Now the four-run measure of R4-7 and LP3, its floor at the fourth-order bins: 0.049 uV at tt without mismatch. 10 seeds at tt: worst +10.29 dBm (seed 7), seed 2 refused at 9.1 dB of margin (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2).
    * - Q5
      - Offset budget read as already missed
      - rejected in part
@@ -417,7 +417,7 @@ extracted) unless a run says otherwise.
      - IIP2 bench floor hides small products
      - serious
      - Four runs a seed, X12 - X1 - X2 + X0, floor from the same combination at fourth-order bins
-     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor IIP2_FLOOR
+     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor 0.049 uV at tt without mismatch, against the 1.5 uV asked, under a product of 0.31 uV (+75.0 dBm). With mismatch, 9 of 10 seeds measured from +10.29 to +25.01 dBm; **open** (figlo_mismatch:spec:iip2)
    * - LP1
      - The quadrature mode's low time leaves no gap between I and Q paths
      - serious
@@ -432,7 +432,7 @@ extracted) unless a run says otherwise.
      - The IIP2 subtraction leaves the LO-only term in
      - serious
      - Four runs a seed with an LO-only run
-     - tests/measure.test, iip2-common-term: a 10 MHz term common to every run and each tone's spread cancel to the product within 0.001 uV. IIP2_CPU
+     - tests/measure.test, iip2-common-term: a 10 MHz term common to every run and each tone's spread cancel to the product within 0.001 uV. The 10 seeds, with the iso seeds, take 103.9 CPU minutes against about 36 (plan:cpu_iip2).
    * - LP4
      - Buffer and splitter budgets under their floors
      - serious

@@ -149,6 +149,34 @@ and five of the nine measured seeds lie under +30 dBm. The products spread
 over the seeds as before, so mismatch, not the tails' systematic imbalance,
 sets the figure. The row stays open in signoff/pending with this figure.
 
+With the 10 um switches, the new splitter and polyphase and the buffers'
+non-overlap stage, the 10 seeds of ``signoff run
+signoff/figlo_mismatch.toml`` (tt, schematic, four runs a seed on a 2.5 ps
+step) read:
+
+======  ===========  ==============  ==========  ========  ===========
+Seed    Wanted       Product         Floor       Margin    IIP2
+======  ===========  ==============  ==========  ========  ===========
+1       61.6 mV      296.4 uV        5.87 uV     34.1 dB   16.33 dBm
+2       63.4 mV      20.25 uV        7.08 uV     9.1 dB    refused
+3       59.0 mV      298.7 uV        8.18 uV     31.2 dB   15.89 dBm
+4       59.8 mV      106.0 uV        6.15 uV     24.7 dB   25.01 dBm
+5       60.6 mV      135.2 uV        3.84 uV     30.9 dB   23.00 dBm
+6       60.3 mV      306.9 uV        3.75 uV     38.3 dB   15.84 dBm
+7       58.8 mV      567.2 uV        8.02 uV     37.0 dB   10.29 dBm
+8       61.4 mV      245.1 uV        2.90 uV     38.5 dB   17.95 dBm
+9       60.3 mV      170.7 uV        8.48 uV     26.1 dB   20.94 dBm
+10      62.9 mV      193.1 uV        5.50 uV     30.9 dB   20.23 dBm
+======  ===========  ==============  ==========  ========  ===========
+
+The row is missed by far: the worst seed gives +10.29 dBm (seed 7), against
++24.97 dBm before this change and the project's +30 dBm, and seed 2 is
+refused. With mismatch the floor bins carry the seeds' own fourth-order
+products (3 to 8 uV), so the floor grows with the product and one seed with
+a small product is refused. The run took 103.9 CPU minutes and 20 min 24 s
+of wall time with the iso seeds. Without mismatch the channel reads +75.0 dBm
+(below), so the products are the mismatch's.
+
 Contributors
 ------------
 

@@ -55,9 +55,9 @@ sign-off run of each configuration at the final commit.
 | Gain at 2 LO over the response at LO plus IF | at least 25 dB | 53.2 dB | conv, ss_cold, extracted |
 | LO-to-RF isolation at 2.6 GHz | at least 40 dB | 114.1 dB | iso, ff_cold, extracted |
 | LO-to-RF isolation at 5.2 GHz | at least 40 dB | 75.8 dB | iso, ss_cold, extracted |
-| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | ISO_LO_SEED | iso, tt, schematic |
-| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | ISO_2LO_SEED | iso, tt, schematic |
-| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | OFFSET_SEED | iso, tt, schematic |
+| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 102.5 dB | iso, tt, schematic |
+| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 77.7 dB | iso, tt, schematic |
+| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -15.1 to +17.0 mV | iso, tt, schematic |
 | S11 at 5.25 GHz | at most -10 dB | -12.37 dB | conv, ss_hot, extracted |
 | Gain change at -22 dBm | within 1 dB | -0.46 dB | conv, ss_hot, extracted |
 | Power with bench bias, typical | at most 20 mW | 17.00 mW | conv, tt, extracted |
@@ -65,7 +65,7 @@ sign-off run of each configuration at the final commit.
 | Phase margin of the buffer self-bias loops | at least 45 deg | 64.5 deg | stab, tt |
 | Start-up after a 10 ns supply ramp | at most 100 ns | 28.0 ns | startup, ss_cold, extracted core as load |
 | Model gain against the transistors | within 0.5 dB | -0.007 dB | model, ss_hot |
-| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | IIP2_SEED | iip2, tt, schematic |
+| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | +10.29 dBm, seed 2 refused | iip2, tt, schematic |
 
 Block currents at tt with the LO at 0 dBm, bias included, against the plan's
 budgets (conv, tt, extracted core; the splitter and buffer split from
@@ -141,10 +141,12 @@ returned to the buffer's output leaves the stab bench without a figure,
 because the first stage loses its bias point, so signoff does not count it
 as caught, and signoff/pending lists it. signoff/figlo.toml and
 signoff/figlo_mismatch.toml end SIGNOFF OPEN on listed items only:
-MISMATCH_VERDICT. signoff/pending lists those items and the plan's budgets
+the buffer fault that the stab bench cannot count, and the
+project's IIP2. signoff/pending lists those items and the plan's budgets
 that are missed, each with its best figure: the LO window, gain spread,
 edges, quadrature, current, amplitude and second harmonic, the quadrature
-mode's buffer setting, the tank's resonance, EXTRA_PENDING. No row of the
+mode's buffer setting, the tank's resonance, the extracted gain against the
+schematic and the CPU time of the IIP2 run. No row of the
 locked specification is among them. doc/design_review.rst gives the runs
 behind them, and doc/crossings.rst the benches at the corner crossings and
 with one supply pin 60 mV low.
