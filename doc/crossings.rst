@@ -23,9 +23,9 @@ Conversion (conv)
 Crossing       Gain (dB)  S11 (dB)  Rejection  Gain change at  Power (mW)
                                     (dB)       -22 dBm (dB)
 =============  =========  ========  =========  ==============  ==========
-ff_hot_low     10.76      -12.22    62.3       -0.20           16.35
-ss_cold_bcs    15.08      -12.66    60.7       -0.14           14.83
-ff_cold_wcs    15.27      -12.89    57.1       -0.35           22.64
+ff_hot_low     14.46      -12.73    66.4       -0.56           14.87
+ss_cold_bcs    15.45      -13.15    51.7       -0.19           12.84
+ff_cold_wcs    19.15      -13.05    53.3       -1.00           20.96
 =============  =========  ========  =========  ==============  ==========
 
 Isolation and offset (iso, no mismatch)
@@ -35,35 +35,42 @@ Isolation and offset (iso, no mismatch)
 Crossing       2.6 GHz (dB)      5.2 GHz (dB)      Offset (mV)  Common-mode
                                                                 ripple (mV)
 =============  ================  ================  ===========  ===============
-ff_hot_low     104.3             85.8              0.73         0.51
-ss_cold_bcs    107.9             70.9              2.30         3.49
-ff_cold_wcs    99.3              69.4              -1.40        4.92
+ff_hot_low     129.8             81.1              -0.19        1.21
+ss_cold_bcs    119.9             95.5              -0.01        0.27
+ff_cold_wcs    114.1             90.1              0.18         0.53
 =============  ================  ================  ===========  ===============
 
 LO buffers (stab and startup)
 -----------------------------
 
-=============  ============  ==========  ==============  ============  ===============
-Crossing       Phase margin  Start-up    Gate low time   Worst edge    Quadrature
-               (deg)         (ns)        (%)             (ps)          error (deg)
-=============  ============  ==========  ==============  ============  ===============
-ff_hot_low     82.6          13.0        49.1 to 49.7    30.9          2.8
-ss_cold_bcs    79.7          39.6        44.3 to 45.1    45.7          7.6
-ff_cold_wcs    81.0          9.6         48.6 to 49.3    20.5          10.4
-=============  ============  ==========  ==============  ============  ===============
+The time below the conduction level and the gap are the startup bench's at
+0 dBm; the quadrature error is the conv bench's.
+
+=============  ============  ==========  ==============  ========  ============  ===============
+Crossing       Phase margin  Start-up    Time below the  Gap (ps)  Rise / fall   Quadrature
+               (deg)         (ns)        level (%)                 (ps)          error (deg)
+=============  ============  ==========  ==============  ========  ============  ===============
+ff_hot_low     66.8          13.8        44.85 to 44.95  19.6      30.7 / 25.4   4.17
+ss_cold_bcs    76.8          23.8        34.74 to 35.25  57.3      40.5 / 31.5   0.50
+ff_cold_wcs    64.6          12.6        45.92 to 46.38  14.7      20.8 / 16.3   2.90
+=============  ============  ==========  ==============  ========  ============  ===============
 
 Every specification row that these benches measure holds at the three
-crossings. The power row is set at the typical corner only, so the 22.64 mW
-at ff_cold_wcs is not judged. Two of the plan's budgets are missed here as
-they are at the sign-off corners: the gain falls to 10.76 dB at ff_hot_low,
-under the 12 dB that the plan asks of the extracted core at the sign-off
-corners (the row asks 6 dB), and at ss_cold_bcs the gates are low for only
-44.3 to 45.1% with 45.7 ps edges, against 46 to 49% and 40 ps. Both are
-listed in signoff/pending. No block stopped working, so no case was added as
-a row of the project's own configuration.
+crossings, but the gain change at -22 dBm reaches -1.00 dB at ff_cold_wcs
+(-0.9957 dB), at the edge of its 1 dB, because the 10 um switches and the
+retuned tank raised the gain there to 19.15 dB. The power row is set at the
+typical corner only, so the 20.96 mW at ff_cold_wcs is not judged. The
+quadrature error follows the polyphase's omega R C: with best-case passives
+on the slow process (ss_cold_bcs) it is 0.50 degrees, with worst-case
+passives on the fast process 2.90 degrees.
 
-Before the damping resistor across the tank was added, ff_cold_wcs
-compressed by 1.20 dB at -22 dBm on the schematic (doc/design_notes.rst).
+With vdd_lo 60 mV low (startup's own skew case) at ss_cold_bcs, lo0 and
+lo180 stop toggling: they stay between 0.69 and 1.13 V while lo90 and lo270
+swing, so the measure ends with "no commutation from the first to the second
+gate". At ss_cold the same case toggles with 28.4 to 31.5% below the level.
+The plan asks the skew case at ss_hot and ff_cold only, where it holds, but
+a buffer that stops is a block failure, and it is listed in signoff/pending
+(lo_skew_crossing).
 
 Supply skew
 -----------
@@ -78,19 +85,21 @@ at the switches' conduction level, worst of the two complementary pairs.
 Corner     Low pin  Gain (dB)  S11 (dB)  Rejection  Gain change at  Gap, conv   Gap, startup
                                          (dB)       -22 dBm (dB)    (ps)        (ps)
 =========  =======  =========  ========  =========  ==============  ==========  ============
-ss_hot     vdd_rf   13.98      -12.71    67.8       -0.13           2.5         2.4
-ss_hot     vdd_lo   13.35      -12.75    66.6       -0.23           -7.5        -5.1
-ss_hot     vdd_if   13.28      -12.72    67.5       -0.45           -4.8
-ff_cold    vdd_rf   14.09      -12.86    51.8       -0.08           -7.0        -7.6
-ff_cold    vdd_lo   13.52      -12.83    53.3       -0.10           -13.2       -13.9
-ff_cold    vdd_if   13.62      -12.84    51.8       -0.23           -9.9
+ss_hot     vdd_rf   14.33      -12.34    57.9       -0.21           54.1        53.0
+ss_hot     vdd_lo   14.21      -12.39    54.4       -0.45           51.1        49.7
+ss_hot     vdd_if   13.80      -12.37    58.3       -0.93           47.7
+ff_cold    vdd_rf   17.44      -13.03    55.9       -0.18           17.9        17.5
+ff_cold    vdd_lo   17.41      -13.01    57.0       -0.27           14.5        14.0
+ff_cold    vdd_if   17.18      -13.01    55.7       -0.63           15.2
 =========  =======  =========  ========  =========  ==============  ==========  ============
 
-Every row that conv measures holds with any one pin 60 mV low. The IF pin
-low costs the most compression (-0.45 dB at ss_hot), because the IF pair's
-loads then hang from a lower supply than its gates. The gap misses the plan's
-5 ps in every case but vdd_rf low at ss_hot, as it does without skew, and a
-low vdd_lo widens the overlap by about 3 ps; it is listed in signoff/pending
-(plan:lo_gap). Start-up took 33.8 and 49.2 ns at ss_hot and 9.2 and 9.6 ns at
-ff_cold with vdd_rf and vdd_lo low. The three crossings above were run before
-the balanced input stage and the new layout, and were not run again.
+Every row that conv measures holds with any one pin 60 mV low, and the gap
+holds the plan's 5 ps in every case. The IF pin low costs the most
+compression (-0.93 dB at ss_hot), because the IF pair's loads then hang from
+a lower supply than its gates. Start-up took 26.1 and 33.1 ns at ss_hot and
+11.9 and 12.3 ns at ff_cold with vdd_rf and vdd_lo low.
+
+All the runs above come from ``make crossings`` at the final commit. The
+target stopped at the ss_cold_bcs startup measure, and the remaining folders
+were measured one by one with ``tclsh benches/measure/measure.tcl BENCH
+build/crossings/FOLDER``.

@@ -308,7 +308,7 @@ balanced input stage and the new layout unless a run says otherwise.
      - IIP2 row without a measurement floor
      - serious
      - A floor printed beside the product, 10 dB under it or the figure is refused; tails equal by structure
-     - Now the four-run measure of R4-7 and LP3, its floor at the fourth-order bins: 0.049 uV at tt without mismatch. 10 seeds at tt: worst +10.29 dBm (seed 7), seed 2 refused at 9.1 dB of margin (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2).
+     - Now the four-run measure of R4-7 and LP3, its floor at the fourth-order bins: 5.56 uV at tt without mismatch (0.049 uV with the earlier buffers). 10 seeds at tt: worst +10.29 dBm (seed 7), seed 2 refused at 9.1 dB of margin (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2).
    * - Q5
      - Offset budget read as already missed
      - rejected in part
@@ -397,7 +397,7 @@ extracted) unless a run says otherwise.
      - Crossings predate the balanced input stage
      - moderate, a record
      - make crossings again
-     - doc/crossings.rst, run at the final commit: CROSSINGS_RESULT
+     - doc/crossings.rst, make crossings at the final commit: gain 14.46 dB (ff_hot_low) or more, every row that the benches measure holds, the gain change reaching -0.9957 dB at ff_cold_wcs (plan:gain_change_crossing); at ss_cold_bcs with vdd_lo 60 mV low two phases stop toggling (lo_skew_crossing). Met as a record, with those two items listed.
    * - R4-4
      - README model table from an older run
      - minor, a record
@@ -412,12 +412,12 @@ extracted) unless a run says otherwise.
      - IIP2 attributed to mismatch without a split
      - serious
      - Sensitivity to one device's threshold at a time, ranked
-     - make iip2-rank (doc/iip2.rst): the IF pair sets the product, RANK_RESULT
+     - make iip2-rank (doc/iip2.rst), final design: the IF pair sets the product, 110 uV of spread against 8.6 uV for the lower switches, 1.1 uV for the input stage and 0.65 uV for one buffer. The 10 seeds read +10.29 to +25.01 dBm, under the +24.97 dBm before this change; **open** (figlo_mismatch:spec:iip2). The IF pair's sizes were not changed.
    * - R4-7
      - IIP2 bench floor hides small products
      - serious
      - Four runs a seed, X12 - X1 - X2 + X0, floor from the same combination at fourth-order bins
-     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor 0.049 uV at tt without mismatch, against the 1.5 uV asked, under a product of 0.31 uV (+75.0 dBm). With mismatch, 9 of 10 seeds measured from +10.29 to +25.01 dBm; **open** (figlo_mismatch:spec:iip2)
+     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor 0.049 uV at tt without mismatch with the earlier buffers, but 5.56 uV with the final ones, against the 1.5 uV asked (**open**, plan:iip2_floor). With mismatch, 9 of 10 seeds measured from +10.29 to +25.01 dBm; **open** (figlo_mismatch:spec:iip2)
    * - LP1
      - The quadrature mode's low time leaves no gap between I and Q paths
      - serious

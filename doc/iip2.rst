@@ -174,8 +174,9 @@ The row is missed by far: the worst seed gives +10.29 dBm (seed 7), against
 refused. With mismatch the floor bins carry the seeds' own fourth-order
 products (3 to 8 uV), so the floor grows with the product and one seed with
 a small product is refused. The run took 103.9 CPU minutes and 20 min 24 s
-of wall time with the iso seeds. Without mismatch the channel reads +75.0 dBm
-(below), so the products are the mismatch's.
+of wall time with the iso seeds. Without mismatch the product is 2.08 uV
+(+59.3 dBm), under its 5.56 uV floor (below), so the products are the
+mismatch's.
 
 Contributors
 ------------
@@ -203,14 +204,40 @@ input_cs      0.251 uV    0.307 uV  0.059 uV    1.71 mV   2            0.028 uV
 input_cg      0.283 uV    0.047 uV  0.027 uV    1.71 mV   2            0.013 uV
 ============  ==========  ========  ==========  ========  ===========  ==========
 
-The IF pair sets the product: its spread is 92 times the upper switches' and about 190
-times one buffer's. The switches narrowed to 10 um therefore cost little
-IIP2, and the input stage's tails, which the earlier seeds were suspected
-of, contribute least. A 28 uV product against the 55 mV wanted output is
-+35.8 dBm at one sigma, so the worst of 10 seeds, about two sigma, lands
-near +30 dBm. The mend is a larger IF pair (the threshold sigma falls with
-the square root of its area) or a pair drawn with its devices interleaved;
-the IF amplifier is not drawn yet, and its sizes were not changed here.
+In that run the IF pair set the product, with 92 times the upper switches'
+spread and about 190 times one buffer's.
 
-Without mismatch the product is 0.31 uV over a floor of 0.049 uV, an IIP2
-of +75.0 dBm, so the systematic part of the channel's IIP2 is now measured.
+The same ranking on the final design, with the buffers' non-overlap stage
+(the buffer case moves the NAND's 32 um NMOS on the sliced phase):
+
+============  ==========  ========  ==========  ========  ===========  ==========
+Case          Product     Floor     Change      Sigma     Instances    Spread
+============  ==========  ========  ==========  ========  ===========  ==========
+none          2.081 uV    5.563 uV
+if_pair       51.68 uV    5.350 uV  53.61 uV    2.42 mV   18           110.0 uV
+switch_lower  9.911 uV    5.818 uV  7.923 uV    1.93 mV   8            8.647 uV
+input_cs      1.502 uV    5.242 uV  2.294 uV    1.71 mV   2            1.110 uV
+switch_upper  2.578 uV    5.628 uV  0.718 uV    1.93 mV   8            0.783 uV
+buffer_lo0    2.439 uV    5.712 uV  0.850 uV    1.91 mV   4            0.650 uV
+input_cg      2.163 uV    5.271 uV  0.391 uV    1.71 mV   2            0.189 uV
+============  ==========  ========  ==========  ========  ===========  ==========
+
+The IF pair still sets the product, and its sensitivity rose 3.9 times with
+the new buffers (53.6 against 13.7 uV for 5 mV on one instance); its spread
+of 110 uV against the 60 mV wanted output is +24.7 dBm at one sigma, which
+the 10 seeds bear out (+10.3 to +25.0 dBm). The common-mode 10 MHz at the
+IF pair's gates, which a mismatched pair turns into a differential product,
+was not measured. The mend is a larger or interleaved IF pair, or a lower
+common-mode product at the mix nets; the IF amplifier is not drawn yet, and
+its sizes were not changed here.
+
+The floor rose with the new buffers as well: 5.56 uV at tt without
+mismatch, against the 1.5 uV asked and 0.049 uV with the earlier buffers,
+and every bin from 20 to 200 MHz reads 1 to 6 uV, so it is the solver's
+again. The likely cause, not checked, is that the NAND's fast edges make
+the solver cut the 2.5 ps step where each run's waveform asks. The seeds' products lie 24.7 to 38.5 dB over it, so
+they are measured, and the miss is listed in signoff/pending
+(plan:iip2_floor).
+
+With the earlier buffers the product without mismatch was 0.31 uV over a
+floor of 0.049 uV, an IIP2 of +75.0 dBm.
