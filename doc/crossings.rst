@@ -70,7 +70,7 @@ swing, so the measure ends with "no commutation from the first to the second
 gate". At ss_cold the same case toggles with 28.4 to 31.5% below the level.
 The plan asks the skew case at ss_hot and ff_cold only, where it holds, but
 a buffer that stops is a block failure, and it is listed in signoff/pending
-(lo_skew_crossing).
+(plan:lo_skew_crossing).
 
 Supply skew
 -----------

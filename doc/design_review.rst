@@ -303,7 +303,7 @@ balanced input stage and the new layout unless a run says otherwise.
      - The Q quad loads the I channel
      - serious
      - I and Q paths conduct in turn, 37.5% low time
-     - The quadrature mode is not built yet; no run. Its buffer setting is listed in signoff/pending (quadrature_setting).
+     - The quadrature mode is not built yet; no run. Its buffer setting is listed in signoff/pending (plan:quadrature_setting).
    * - Q4
      - IIP2 row without a measurement floor
      - serious
@@ -397,7 +397,7 @@ extracted) unless a run says otherwise.
      - Crossings predate the balanced input stage
      - moderate, a record
      - make crossings again
-     - doc/crossings.rst, make crossings at the final commit: gain 14.46 dB (ff_hot_low) or more, every row that the benches measure holds, the gain change reaching -0.9957 dB at ff_cold_wcs (plan:gain_change_crossing); at ss_cold_bcs with vdd_lo 60 mV low two phases stop toggling (lo_skew_crossing). Met as a record, with those two items listed.
+     - doc/crossings.rst, make crossings at the final commit: gain 14.46 dB (ff_hot_low) or more, every row that the benches measure holds, the gain change reaching -0.9957 dB at ff_cold_wcs (plan:gain_change_crossing); at ss_cold_bcs with vdd_lo 60 mV low two phases stop toggling (plan:lo_skew_crossing). Met as a record, with those two items listed.
    * - R4-4
      - README model table from an older run
      - minor, a record
@@ -422,7 +422,7 @@ extracted) unless a run says otherwise.
      - The quadrature mode's low time leaves no gap between I and Q paths
      - serious
      - A 33 to 34% setting of the same buffer with its spread
-     - **Not built** (signoff/pending, quadrature_setting). The present window spreads 34.7 to 46.2% over the corners, so a delay-based setting would spread as much.
+     - **Not built** (signoff/pending, plan:quadrature_setting). The present window spreads 34.7 to 46.2% over the corners, so a delay-based setting would spread as much.
    * - LP2
      - A duty loop would be read while it settles
      - serious
