@@ -45,8 +45,10 @@ The published design drives the switches from the polyphase filter directly.
 FIGLO puts a CMOS inverter buffer behind each of the four polyphase outputs so
 that the switches are driven rail to rail. Every stage whose input is not yet
 rail to rail is AC-coupled and self-biased at its own trip point, so no stage
-slices another's waveform off centre, and the last stage sets a low time of 46
-to 49% of the LO period at the PMOS gates (break before make).
+slices another's waveform off centre. The last stage is a NAND whose second
+input is the complementary phase's gate, so a gate can fall only once its
+complement has risen past the switches' conduction level (break before
+make, with a gap of 14 ps or more at every corner).
 
 Switching core and tank
 -----------------------
