@@ -192,7 +192,7 @@ last `bash .ci/run` in a fresh clone with an empty HOME (`time bash
 .ci/run`), `make test` took 32 min 38 s of wall time and 205 CPU minutes
 (user time) on this 8-core machine, with 161 project tests passed and the
 three configurations running side by side. Run alone at the same design,
-signoff/figlo.toml took 86.6 CPU minutes (16 min 29 s, within `make test`),
+signoff/figlo.toml with the project tests took 86.6 CPU minutes (16 min 29 s),
 signoff/figlo_rfcore.toml 3.7 CPU minutes and signoff/figlo_mismatch.toml
 103.9 CPU minutes (20 min 24 s), most of it the 10 IIP2 seeds. CI is over
 the 30 minutes it is meant to take, and the IIP2 seeds are the cut to make
