@@ -69,13 +69,7 @@ proc product {dir} {
         }
     }
     set figures [measure::second_order $runs $source 5.25e9 5.26e9 $measure::lo]
-    set sum {0.0 0.0}
-    foreach key {two low high lo} sign {1 -1 -1 1} {
-        lassign [dict get $runs $key] time out
-        lassign [wave::phasor $time $out 10e6] re im
-        set sum [list [expr {[lindex $sum 0] + $sign * $re}] [expr {[lindex $sum 1] + $sign * $im}]]
-    }
-    list $sum $figures
+    list [measure::four_run_phasor $runs 10e6] $figures
 }
 
 lassign $argv mode

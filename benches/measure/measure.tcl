@@ -144,6 +144,17 @@ proc measure::iip3 {dir} {
 # (the LO path's and IF nodes' settling). The floor is the same combination at
 # twice and three times the spacing, where no product below fourth order falls.
 # runs is a dict of {time values} for keys two, low, high and lo.
+# complex phasor at f of the two-tone run less each one-tone run plus the LO-only run
+proc measure::four_run_phasor {runs f} {
+    set sum {0.0 0.0}
+    foreach key {two low high lo} sign {1 -1 -1 1} {
+        lassign [dict get $runs $key] time out
+        lassign [wave::phasor $time $out $f] re im
+        set sum [list [expr {[lindex $sum 0] + $sign * $re}] [expr {[lindex $sum 1] + $sign * $im}]]
+    }
+    return $sum
+}
+
 proc measure::second_order {runs source low high lo} {
     foreach key {two low high lo} {
         if {![dict exists $runs $key]} {
@@ -194,12 +205,7 @@ proc measure::second_order {runs source low high lo} {
     # the channel's compression puts at a few uV.
     set combined {}
     foreach f [list $spacing [expr {2 * $spacing}] [expr {3 * $if_low - $if_high}]] {
-        set sum {0.0 0.0}
-        foreach key {two low high lo} sign {1 -1 -1 1} {
-            lassign [wave::phasor $time($key) $out($key) $f] re im
-            set sum [list [expr {[lindex $sum 0] + $sign * $re}] [expr {[lindex $sum 1] + $sign * $im}]]
-        }
-        lappend combined [wave::magnitude $sum]
+        lappend combined [wave::magnitude [four_run_phasor $runs $f]]
     }
     lassign $combined product floor_even floor_odd_free
     if {$product <= 0.0} {
