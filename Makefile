@@ -85,23 +85,36 @@ sweeps: netlists build/extracted/figlo_rfcore.spice
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 CROSSING_BENCHES := conv iso stab startup
 CROSSING_NETLIST := --extracted
+# fast and hot with worst-case passives, where the IF load drop is largest
+HOT_CROSSINGS := ff_hot_wcs ff_hot_wcs_low
 # each section pin 60 mV under the other two: bench, corner, deck parameter
 SKEWS := conv:ss_hot:skew_rf conv:ss_hot:skew_lo conv:ss_hot:skew_if \
 	conv:ff_cold:skew_rf conv:ff_cold:skew_lo conv:ff_cold:skew_if \
+	conv:ff_cold_wcs:skew_if conv:ff_hot_wcs_low:skew_if \
 	startup:ss_hot:skew_rf startup:ss_hot:skew_lo startup:ff_cold:skew_rf startup:ff_cold:skew_lo
 crossings: netlists build/extracted/figlo_rfcore.spice
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done; \
+	  for corner in $(HOT_CROSSINGS); do echo conv $$corner; done; } | \
 	  xargs -r -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1 --cells $(CROSSING_NETLIST) > build/crossings.$$0.$$1.log 2>&1'
 	@for skew in $(SKEWS); do echo $$skew | tr : ' '; done | \
 	  xargs -r -P 4 -n 3 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1.$$2 --cells $(CROSSING_NETLIST) $$2=0.06 > build/crossings.$$0.$$1.$$2.log 2>&1'
+	@rm -f build/crossings.failed
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
-	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || exit 1; \
+	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || touch build/crossings.failed; \
 	done; done
+	@for corner in $(HOT_CROSSINGS); do \
+	  echo "== conv at $$corner"; \
+	  tclsh benches/measure/measure.tcl conv build/crossings/conv.$$corner || touch build/crossings.failed; \
+	done > build/crossings.hot.log; cat build/crossings.hot.log
 	@for skew in $(SKEWS); do set -- $$(echo $$skew | tr : ' '); \
 	  echo "== $$1 at $$2, $$3 = 60 mV"; \
-	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2.$$3 || exit 1; \
-	done
+	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2.$$3 || touch build/crossings.failed; \
+	done > build/crossings.skew.log; cat build/crossings.skew.log
+	@echo "gain change at -22 dBm against the specification's 1 dB:"
+	@cat build/crossings.hot.log build/crossings.skew.log | \
+	  awk '/^== /{case=$$0} /^gain_change_db/{printf "%-40s %8.3f dB  %s\n", substr(case, 4), $$3, ($$3 < -1 ? "over 1 dB" : "within 1 dB")}'
+	@if [ -f build/crossings.failed ]; then echo "crossings: a measure failed, see above"; exit 1; fi
 
 # extracted core for the block runs outside sign-off
 build/extracted/figlo_rfcore.spice: $(addprefix build/layout/,$(addsuffix .mag,$(LAYOUTS)))

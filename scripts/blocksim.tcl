@@ -23,6 +23,8 @@ set corners {
     ff_hot_low  {mos_ff res_bcs cap_bcs 1.08 85}
     ss_cold_bcs {mos_ss res_bcs cap_bcs 1.08 -40}
     ff_cold_wcs {mos_ff res_wcs cap_wcs 1.32 -40}
+    ff_hot_wcs  {mos_ff res_wcs cap_wcs 1.32 85}
+    ff_hot_wcs_low {mos_ff res_wcs cap_wcs 1.08 85}
 }
 
 set cells [expr {"--cells" in $argv}]
