@@ -208,9 +208,9 @@ C {lab_pin.sym} 1160 45 2 0 {name=l20 lab=vss}
 C {lab_pin.sym} 1300 45 2 0 {name=l21 lab=vss}
 C {sg13g2_pr/rppd.sym} -1240 -130 0 0 {name=R1 w=4e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1280 -130 0 0 {name=R2 w=4e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {460 ohm, 0.32 V drop from 0.5 mA plus the 5k load current (ifamp_op, tt).
-4 x 6.8 um keeps load mismatch near 1 mV sigma at the output.} -1200 -290 0 0 0.2 0.2 {}
-T {460 ohm, as R1} 1140 -150 0 0 0.2 0.2 {}
+T {460 ohm, 0.21 V drop from 0.5 mA less the 0.24 mA bleed plus the 5k load current (ifamp_op, tt).
+4 x 6.8 um keeps load mismatch near 1 mV sigma at the output.} -1200 -420 0 0 0.2 0.2 {}
+T {460 ohm, as R1} 1300 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1260 0 0 0 {name=M1A l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 0 {name=M2A l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1120 0 0 0 {name=M1B l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -229,9 +229,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -280 0 0 0 {name=M1H l=0.13u w=20u ng=4 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=M2H l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 0 0 0 {name=M1I l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M2I l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair, nine instances a side} -1100 -150 0 0 0.3 0.3 {}
-T {L 0.13 um has the highest Vt, so Vgs of 0.53 V leaves the drain 0.10 V
-above Vdsat with the gate 30 mV under vdd (ifamp_op, tt).
+T {input pair, nine instances a side} -700 -150 0 0 0.3 0.3 {}
+T {L 0.13 um has the highest Vt. The gates sit near vdd_rf, so Vds is Vgs
+less the load drop: 0.24 V at ff, worst-case R, 85 C (ifamp_op).
 180 um a side for gm/Id near 18. Nine separate instances because the model
 draws one L error per instance, which dominates the pair offset at minimum L.} -1260 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -60 100 0 1 {name=R3 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -243,3 +243,42 @@ T {50 uA reference, 4 um fingers} -460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 340 0 0 {name=M3 l=1u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {20 fingers of the reference for a 1.0 mA tail.
 L 1 um for output resistance, 0.23 V over Vdsat (ifamp_op, ss_cold)} 80 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1120 -120 0 0 {name=M7 l=0.5u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -120 0 0 {name=M8 l=0.5u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1100 -90 -1100 -60 {lab=if_n}
+N -1100 -150 -1100 -170 {lab=vdd}
+N -1100 -120 -1080 -120 {lab=vdd}
+N -1140 -120 -1180 -120 {lab=pbias}
+C {lab_pin.sym} -1100 -170 3 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -1080 -120 2 0 {name=l23 lab=vdd}
+C {lab_pin.sym} -1180 -120 0 0 {name=l24 lab=pbias}
+N 1140 -90 1140 -60 {lab=if_p}
+N 1140 -150 1140 -170 {lab=vdd}
+N 1140 -120 1160 -120 {lab=vdd}
+N 1100 -120 1060 -120 {lab=pbias}
+C {lab_pin.sym} 1140 -170 3 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1160 -120 2 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 1060 -120 0 0 {name=l27 lab=pbias}
+T {bleed, 5 x the reference each: 0.24 mA of the pair's 0.5 mA bypasses
+the load, so the drop falls by 0.10 V. 7.9 kohm out at tt, 17 x the load.} -1400 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 370 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 290 0 0 {name=M6 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1300 400 1300 420 {lab=vss}
+N 1300 370 1320 370 {lab=vss}
+N 1320 370 1320 400 {lab=vss}
+N 1320 400 1300 400 {lab=vss}
+N 1260 370 1220 370 {lab=ib_if}
+C {lab_pin.sym} 1300 420 3 1 {name=l28 lab=vss}
+C {lab_pin.sym} 1220 370 0 0 {name=l29 lab=ib_if}
+N 1300 320 1300 340 {lab=pbias}
+N 1260 290 1240 290 {lab=pbias}
+N 1240 290 1240 320 {lab=pbias}
+N 1240 320 1300 320 {lab=pbias}
+N 1240 290 1200 290 {lab=pbias}
+C {lab_pin.sym} 1200 290 0 0 {name=l30 lab=pbias}
+N 1300 260 1300 240 {lab=vdd}
+N 1300 290 1320 290 {lab=vdd}
+N 1320 290 1320 260 {lab=vdd}
+N 1320 260 1300 260 {lab=vdd}
+C {lab_pin.sym} 1300 240 3 0 {name=l31 lab=vdd}
+T {PMOS reference for the bleed, 50 uA} 1000 440 0 0 0.2 0.2 {}

@@ -40,8 +40,8 @@ let drop_p = v(vdd)-v(if_p)
 let drop_n = v(vdd)-v(if_n)
 print bias_margin drop_p drop_n
 
-echo "devices: one pair instance of nine, tail, reference"
-foreach dev n.x1.xm1a.nsg13_lv_nmos n.x1.xm2a.nsg13_lv_nmos n.x1.xm3.nsg13_lv_nmos n.x1.xm4.nsg13_lv_nmos
+echo "devices: one pair instance of nine, tail, reference, bleed, bleed reference"
+foreach dev n.x1.xm1a.nsg13_lv_nmos n.x1.xm2a.nsg13_lv_nmos n.x1.xm3.nsg13_lv_nmos n.x1.xm4.nsg13_lv_nmos n.x1.xm8.nsg13_lv_pmos n.x1.xm6.nsg13_lv_pmos
   let ids = @{$dev}[ids]
   let vgs = @{$dev}[vgs]
   let vds = @{$dev}[vds]
