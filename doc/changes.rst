@@ -68,7 +68,10 @@ Differential output
 The published mixer ends in a differential-to-single-ended amplifier for wafer
 probing. FIGLO keeps the IF differential, as the zero-IF baseband filter that
 it drives expects, and its resistively loaded NMOS pair drives 5 kohm in
-parallel with 0.5 pF on each side.
+parallel with 0.5 pF on each side. The pair's gates sit at the tails, near
+the supply, so its drains keep only its gate-source voltage less the load
+drop. A PMOS bleed beside each load carries half of the side's current past
+it, which keeps the pair in saturation with fast transistors at 85 C.
 
 Passives
 --------

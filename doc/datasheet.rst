@@ -45,25 +45,25 @@ dBm is the power available from the 50 ohm source.
 ============================================  ============  ======================  ==================  ============
 Parameter                                     Typical (tt)  Worst corner            Limit               Bench
 ============================================  ============  ======================  ==================  ============
-Conversion gain                               17.22 dB      14.78 dB (ss_hot)       at least 6 dB       conv
+Conversion gain                               17.08 dB      14.85 dB (ss_hot)       at least 6 dB       conv
 Gain at 2 LO over the LO plus IF response     59.4 dB       53.2 dB (ss_cold)       at least 25 dB      conv
-LO-to-RF isolation at 2.6 GHz                 120.1 dB      114.1 dB (ff_cold)      at least 40 dB      iso
-LO-to-RF isolation at 5.2 GHz                 103.6 dB      75.8 dB (ss_cold)       at least 40 dB      iso
-Isolation at 2.6 GHz, worst of 10 seeds       102.5 dB                              at least 40 dB      iso, tt
-Isolation at 5.2 GHz, worst of 10 seeds       77.7 dB                               at least 40 dB      iso, tt
-IF offset, mean and 3 sigma of 10 seeds       -15.1/+17.0                           within 25 mV        iso, tt
+LO-to-RF isolation at 2.6 GHz                 122.9 dB      115.5 dB (ff_cold)      at least 40 dB      iso
+LO-to-RF isolation at 5.2 GHz                 103.9 dB      75.8 dB (ss_cold)       at least 40 dB      iso
+Isolation at 2.6 GHz, worst of 10 seeds       102.3 dB                              at least 40 dB      iso, tt
+Isolation at 5.2 GHz, worst of 10 seeds       77.8 dB                               at least 40 dB      iso, tt
+IF offset, mean and 3 sigma of 10 seeds       -16.2/+17.6                           within 25 mV        iso, tt
 S11 at 5.25 GHz                               -12.90 dB     -12.37 dB (ss_hot)      at most -10 dB      conv
-Gain change at -22 dBm                        -0.35 dB      -0.46 dB (ss_hot)       within 1 dB         conv
-IIP3, tones at 5.25 and 5.26 GHz              -7.91 dBm                             at least -12 dBm    iip3 (stretch)
-Supply power with bench bias                  17.00 mW                              at most 20 mW       conv, tt
+Gain change at -22 dBm                        -0.24 dB      -0.25 dB (ss_cold)      within 1 dB         conv
+IIP3, tones at 5.25 and 5.26 GHz              -6.32 dBm                             at least -12 dBm    iip3 (stretch)
+Supply power with bench bias                  17.12 mW                              at most 20 mW       conv, tt
 LO buffer loop phase margin                   64.5 deg      64.5 deg (tt)           at least 45 deg     stab
 Start-up after a 10 ns supply ramp            16.9 ns       28.0 ns (ss_cold)       at most 100 ns      startup
-Model gain less the transistors' gain         -0.005 dB     -0.007 dB (ss_hot)      within 0.5 dB       model
+Model gain less the transistors' gain         -0.005 dB     -0.005 dB (ff_cold)     within 0.5 dB       model
 ============================================  ============  ======================  ==================  ============
 
 Supply currents at tt with the LO on (conv, extracted core): input stage and
-core 2.18 mA, LO path 10.55 mA, IF amplifier 1.44 mA, bias included. The
-two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is +10.29 dBm for the
+core 2.18 mA, LO path 10.55 mA, IF amplifier 1.53 mA, bias included. The
+two-tone IIP2 with tones of -30 dBm at 5.25 and 5.26 GHz is +21.14 dBm for the
 worst of 10 seeds (iip2, tt, schematic), against the project's +30 dBm
 (doc/iip2.rst).
 
@@ -94,8 +94,8 @@ You feed the RF and LO ports from 50 ohm sources; both are AC-coupled on
 chip, so no bias network is needed at either port. Push the three bias
 currents into ib_rf, ib_lo and ib_if from the supply, for example from a PMOS
 mirror with 0.15 V or more of headroom below vdd. The IF outputs are
-DC-coupled and sit at 0.76 V (ss_cold) to 1.02 V (ff_cold), so the baseband
-filter's input must accept that common mode.
+DC-coupled and sit at 0.86 V (ss_hot) to 1.11 V (ff_cold) (sim/ifamp/ifamp_op.sp),
+so the baseband filter's input must accept that common mode.
 
 The RF is converted with the LO at half its frequency: an input at
 2 fLO + fIF appears at fIF. Keep the LO at (fRF - fIF) / 2 as you tune the
@@ -179,7 +179,7 @@ for inputs up to about its 1 dB compression point, for RF within the band
 that its band-pass was fitted to, and with the LO at 0 dBm. It carries no
 noise, no image from other LO harmonics, no dependence of leakage and offset
 on LO power, and no start-up: its outputs are valid from the first step.
-Its gain change at -22 dBm is 0.05 to 0.11 dB larger than the transistors',
+Its gain change at -22 dBm is 0.04 to 0.05 dB larger than the transistors',
 because the input stage loses almost no gain to one tone while it still makes
 third-order products under two (doc/design_notes.rst, real-number model).
 
@@ -192,13 +192,13 @@ Corner   Model gain  Transistors  gain_error_db  Rejection,       Gain change at
                                                  model / conv     -22 dBm, model /  / 5.2 GHz,      model / iso    model
                                                                   conv              model
 =======  ==========  ===========  =============  ===============  ================  ==============  =============  =========
-tt       17.217 dB   17.222 dB    -0.005 dB      59.4 / 59.4 dB   -0.46 / -0.35 dB  122.2 / 104.2   0.01 / 0.01    -9.31 dBm
+tt       17.078 dB   17.082 dB    -0.005 dB      59.4 / 59.4 dB   -0.29 / -0.24 dB  120.8 / 103.7   0.01 / 0.01    -7.30 dBm
                                                                                     dB              mV
-ss_hot   14.774 dB   14.781 dB    -0.007 dB      58.3 / 58.4 dB   -0.51 / -0.46 dB  124.6 / 78.0    0.20 / 0.20    -9.79 dBm
+ss_hot   14.845 dB   14.849 dB    -0.004 dB      58.3 / 58.4 dB   -0.25 / -0.21 dB  124.6 / 78.0    0.20 / 0.20    -6.64 dBm
                                                                                     dB              mV
-ss_cold  17.428 dB   17.433 dB    -0.005 dB      53.2 / 53.2 dB   -0.34 / -0.28 dB  123.1 / 75.8    0.17 / 0.16    -8.03 dBm
+ss_cold  17.191 dB   17.195 dB    -0.004 dB      53.2 / 53.2 dB   -0.29 / -0.25 dB  123.7 / 75.8    0.16 / 0.16    -7.36 dBm
                                                                                     dB              mV
-ff_cold  17.353 dB   17.357 dB    -0.004 dB      55.7 / 55.7 dB   -0.36 / -0.27 dB  113.8 / 85.1    -0.28 / -0.28  -8.21 dBm
+ff_cold  17.089 dB   17.094 dB    -0.005 dB      55.6 / 55.6 dB   -0.26 / -0.21 dB  114.2 / 85.1    -0.27 / -0.27  -6.82 dBm
                                                                                     dB              mV
 =======  ==========  ===========  =============  ===============  ================  ==============  =============  =========
 

@@ -41,6 +41,19 @@ Compression at 200 mV
    channel's compression row is judged on the whole channel, where the input
    to this amplifier at -22 dBm is set by the core's gain.
 
+Pair in triode at fast, hot corners with worst-case passives
+   With fast transistors, worst-case rppd and 85 C, the gain change at
+   -22 dBm reached -1.18 dB at 1.08 V and -1.11 dB at 1.32 V, and -1.85 dB at
+   ff_cold_wcs with vdd_if 60 mV low (conv, extracted core, make crossings).
+   The pair's gates sit at the tails, near vdd_rf, so its drain-source
+   voltage is its gate-source voltage less the load drop. There the
+   gate-source voltage fell to 0.44 V and the drop rose to 0.34 V, which left
+   the pair in triode before any signal arrived (ifamp_op). Each load now has
+   a PMOS bleed beside it (M7, M8, 5 times a 50 uA PMOS reference mirrored
+   from ib_if) that carries 0.24 mA of the side's 0.5 mA, so the drop is
+   0.21 V at tt and the gain is unchanged within 0.3 dB. The same cases now
+   read -0.42, -0.34 and -0.40 dB.
+
 RF input stage and core
 -----------------------
 

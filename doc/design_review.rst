@@ -308,7 +308,7 @@ balanced input stage and the new layout unless a run says otherwise.
      - IIP2 row without a measurement floor
      - serious
      - A floor printed beside the product, 10 dB under it or the figure is refused; tails equal by structure
-     - Now the four-run measure of R4-7 and LP3, its floor at the fourth-order bins: 5.56 uV at tt without mismatch (0.049 uV with the earlier buffers). 10 seeds at tt: worst +10.29 dBm (seed 7), seed 2 refused at 9.1 dB of margin (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2).
+     - Now the four-run measure of R4-7 and LP3, its floor at the fourth-order bins: 2.81 uV at tt without mismatch (0.049 uV with the earlier buffers). 10 seeds at tt: worst +21.14 dBm (seed 7), every seed measured (doc/iip2.rst). **Open** against +30 dBm (figlo_mismatch:spec:iip2).
    * - Q5
      - Offset budget read as already missed
      - rejected in part
@@ -370,9 +370,9 @@ Review of the silicon-ready core and of the LO path plan
 --------------------------------------------------------
 
 A review of the silicon-ready core (R4-1 to R4-7) and of the plan for the LO
-path at 7 mA (LP1 to LP5) found these cases. Figures come from ``make test``
-at the final commit (the LO path and IF amplifier as schematics, figlo_rfcore
-extracted) unless a run says otherwise.
+path at 7 mA (LP1 to LP5) found these cases, and the corner crossings found
+R4-8. Figures come from ``make test`` at the final commit (the LO path and IF
+amplifier as schematics, figlo_rfcore extracted) unless a run says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ extracted) unless a run says otherwise.
      - Complementary phases overlap below the conduction level at tt, ss_hot and ff_cold
      - serious
      - Time below the conduction level set by a cross-coupled NAND closed on the complementary gate (the buffer's partner pin)
-     - conv, extracted: gap 25.6, 47.7, 57.5 and 15.2 ps at tt, ss_hot, ss_cold and ff_cold; time below the level 43.20 to 43.43%, 37.41 to 37.63%, 34.73 to 35.07% and 45.87 to 46.19%; complementary phases within 0.33% of the period. Gain 17.22, 14.78, 17.43 and 17.36 dB, 2.65 dB apart. The gap is met; **open**: the window at ss_hot, ss_cold and ff_cold and the 2 dB spread (plan:lo_window, plan:gain_spread).
+     - conv, extracted: gap 25.6, 47.7, 57.5 and 15.2 ps at tt, ss_hot, ss_cold and ff_cold; time below the level 43.20 to 43.43%, 37.41 to 37.63%, 34.73 to 35.07% and 45.87 to 46.19%; complementary phases within 0.33% of the period. Gain 17.08, 14.85, 17.20 and 17.09 dB, 2.35 dB apart. The gap is met; **open**: the window at ss_hot, ss_cold and ff_cold and the 2 dB spread (plan:lo_window, plan:gain_spread).
    * - R4-2
      - Quadrature error measured on the LO path alone
      - serious
@@ -397,7 +397,7 @@ extracted) unless a run says otherwise.
      - Crossings predate the balanced input stage
      - moderate, a record
      - make crossings again
-     - doc/crossings.rst, make crossings at the final commit: gain 14.46 dB (ff_hot_low) or more, every row that the benches measure holds, the gain change reaching -0.9957 dB at ff_cold_wcs (plan:gain_change_crossing); at ss_cold_bcs with vdd_lo 60 mV low two phases stop toggling (plan:lo_skew_crossing). Met as a record, with those two items listed.
+     - doc/crossings.rst, make crossings at the final design: gain 14.61 dB (ff_hot_low) or more, every row that the benches measure holds; at ss_cold_bcs with vdd_lo 60 mV low two phases stop toggling (plan:lo_skew_crossing). Met as a record, with that item listed.
    * - R4-4
      - README model table from an older run
      - minor, a record
@@ -412,12 +412,17 @@ extracted) unless a run says otherwise.
      - IIP2 attributed to mismatch without a split
      - serious
      - Sensitivity to one device's threshold at a time, ranked
-     - make iip2-rank (doc/iip2.rst), final design: the IF pair sets the product, 110 uV of spread against 8.6 uV for the lower switches, 1.1 uV for the input stage and 0.65 uV for one buffer. The 10 seeds read +10.29 to +25.01 dBm, under the +24.97 dBm before this change; **open** (figlo_mismatch:spec:iip2). The IF pair's sizes were not changed.
+     - make iip2-rank (doc/iip2.rst), final design: the IF pair sets the product, 32.2 uV of spread against 2.5 uV for the lower switches, 0.64 uV for one buffer and 0.61 uV for the input stage. The 10 seeds read +21.14 to +43.39 dBm; **open** (figlo_mismatch:spec:iip2). The IF pair's sizes were not changed.
    * - R4-7
      - IIP2 bench floor hides small products
      - serious
      - Four runs a seed, X12 - X1 - X2 + X0, floor from the same combination at fourth-order bins
-     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor 0.049 uV at tt without mismatch with the earlier buffers, but 5.56 uV with the final ones, against the 1.5 uV asked (**open**, plan:iip2_floor). With mismatch, 9 of 10 seeds measured from +10.29 to +25.01 dBm; **open** (figlo_mismatch:spec:iip2)
+     - iip2 known-answer tests in tests/measure.test (a term common to every run, each tone's spread, a fifth-order product at 30 MHz, garbled and missing runs); floor 0.049 uV at tt without mismatch with the earlier buffers, but 2.81 uV with the final ones, against the 1.5 uV asked (**open**, plan:iip2_floor). With mismatch, every one of 10 seeds measured, from +21.14 to +43.39 dBm; **open** (figlo_mismatch:spec:iip2)
+   * - R4-8
+     - Gain change -1.18 dB at -22 dBm, ff, worst-case passives, 1.08 V, 85 C (IF pair in triode)
+     - moderate
+     - PMOS bleed beside each IF load
+     - make crossings: -0.42 dB, -0.34 dB at 1.32 V, -0.81 dB with vdd_if 60 mV low. Met.
    * - LP1
      - The quadrature mode's low time leaves no gap between I and Q paths
      - serious
@@ -437,7 +442,7 @@ extracted) unless a run says otherwise.
      - Buffer and splitter budgets under their floors
      - serious
      - Budgets derived from the floors, the load cuts named
-     - conv, tt: LO path 10.55 mA, input stage 2.18 mA, IF amplifier 1.44 mA, 17.00 mW. Splitter 2.41 mA, within 3 mA (passive termination, push-pull drive). Buffer 2.0 mA against 1 mA, its floor about 1.7 mA from the 48 um pull-up that the ss_hot edge needs into 170 fF (doc/design_notes.rst). **Open** (plan:lo_current).
+     - conv, tt: LO path 10.55 mA, input stage 2.18 mA, IF amplifier 1.53 mA, 17.12 mW. Splitter 2.41 mA, within 3 mA (passive termination, push-pull drive). Buffer 2.0 mA against 1 mA, its floor about 1.7 mA from the 48 um pull-up that the ss_hot edge needs into 170 fF (doc/design_notes.rst). **Open** (plan:lo_current).
    * - LP5
      - The CPU cap for the drawn LO path cannot hold
      - serious

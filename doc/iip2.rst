@@ -149,33 +149,32 @@ and five of the nine measured seeds lie under +30 dBm. The products spread
 over the seeds as before, so mismatch, not the tails' systematic imbalance,
 sets the figure. The row stays open in signoff/pending with this figure.
 
-With the 10 um switches, the new splitter and polyphase and the buffers'
-non-overlap stage, the 10 seeds of ``signoff run
-signoff/figlo_mismatch.toml`` (tt, schematic, four runs a seed on a 2.5 ps
-step) read:
+With the 10 um switches, the new splitter and polyphase, the buffers'
+non-overlap stage and the PMOS bleeds beside the IF amplifier's loads, the
+10 seeds of ``signoff run signoff/figlo_mismatch.toml`` (tt, schematic, four
+runs a seed on a 2.5 ps step) read:
 
 ======  ===========  ==============  ==========  ========  ===========
 Seed    Wanted       Product         Floor       Margin    IIP2
 ======  ===========  ==============  ==========  ========  ===========
-1       61.6 mV      296.4 uV        5.87 uV     34.1 dB   16.33 dBm
-2       63.4 mV      20.25 uV        7.08 uV     9.1 dB    refused
-3       59.0 mV      298.7 uV        8.18 uV     31.2 dB   15.89 dBm
-4       59.8 mV      106.0 uV        6.15 uV     24.7 dB   25.01 dBm
-5       60.6 mV      135.2 uV        3.84 uV     30.9 dB   23.00 dBm
-6       60.3 mV      306.9 uV        3.75 uV     38.3 dB   15.84 dBm
-7       58.8 mV      567.2 uV        8.02 uV     37.0 dB   10.29 dBm
-8       61.4 mV      245.1 uV        2.90 uV     38.5 dB   17.95 dBm
-9       60.3 mV      170.7 uV        8.48 uV     26.1 dB   20.94 dBm
-10      62.9 mV      193.1 uV        5.50 uV     30.9 dB   20.23 dBm
+1       64.7 mV      85.61 uV        2.21 uV     31.7 dB   27.54 dBm
+2       67.5 mV      14.40 uV        2.34 uV     15.8 dB   43.39 dBm
+3       62.7 mV      84.53 uV        2.99 uV     29.0 dB   27.38 dBm
+4       63.6 mV      28.71 uV        2.33 uV     21.8 dB   36.88 dBm
+5       64.3 mV      45.52 uV        3.81 uV     21.6 dB   32.97 dBm
+6       63.4 mV      98.71 uV        6.24 uV     24.0 dB   26.12 dBm
+7       62.1 mV      171.8 uV        4.67 uV     31.3 dB   21.14 dBm
+8       64.9 mV      94.32 uV        6.20 uV     23.6 dB   26.72 dBm
+9       64.8 mV      45.40 uV        2.47 uV     25.3 dB   33.07 dBm
+10      66.3 mV      61.37 uV        6.46 uV     19.6 dB   30.64 dBm
 ======  ===========  ==============  ==========  ========  ===========
 
-The row is missed by far: the worst seed gives +10.29 dBm (seed 7), against
-+24.97 dBm before this change and the project's +30 dBm, and seed 2 is
-refused. With mismatch the floor bins carry the seeds' own fourth-order
-products (3 to 8 uV), so the floor grows with the product and one seed with
-a small product is refused. The run took 103.9 CPU minutes and 20 min 24 s
-of wall time with the iso seeds. Without mismatch the product is 2.08 uV
-(+59.3 dBm), under its 5.56 uV floor (below), so the products are the
+The row is missed: the worst seed gives +21.14 dBm (seed 7) against the
+project's +30 dBm, and five of the ten seeds lie under it. Every seed is
+measured, with its product 15.8 dB or more over its floor. With mismatch
+the floor bins carry the seeds' own fourth-order products (2 to 7 uV), so
+the floor grows with the product. Without mismatch the product is 1.10 uV
+(+65.3 dBm), under its 2.81 uV floor (below), so the products are the
 mismatch's.
 
 Contributors
@@ -208,36 +207,37 @@ In that run the IF pair set the product, with 92 times the upper switches'
 spread and about 190 times one buffer's.
 
 The same ranking on the final design, with the buffers' non-overlap stage
-(the buffer case moves the NAND's 32 um NMOS on the sliced phase):
+and the IF amplifier's PMOS bleeds (the buffer case moves the NAND's 32 um
+NMOS on the sliced phase):
 
 ============  ==========  ========  ==========  ========  ===========  ==========
 Case          Product     Floor     Change      Sigma     Instances    Spread
 ============  ==========  ========  ==========  ========  ===========  ==========
-none          2.081 uV    5.563 uV
-if_pair       51.68 uV    5.350 uV  53.61 uV    2.42 mV   18           110.0 uV
-switch_lower  9.911 uV    5.818 uV  7.923 uV    1.93 mV   8            8.647 uV
-input_cs      1.502 uV    5.242 uV  2.294 uV    1.71 mV   2            1.110 uV
-switch_upper  2.578 uV    5.628 uV  0.718 uV    1.93 mV   8            0.783 uV
-buffer_lo0    2.439 uV    5.712 uV  0.850 uV    1.91 mV   4            0.650 uV
-input_cg      2.163 uV    5.271 uV  0.391 uV    1.71 mV   2            0.189 uV
+none          1.099 uV    2.807 uV
+if_pair       14.68 uV    3.334 uV  15.67 uV    2.42 mV   18           32.16 uV
+switch_lower  3.413 uV    3.265 uV  2.333 uV    1.93 mV   8            2.546 uV
+buffer_lo0    1.872 uV    2.963 uV  0.839 uV    1.91 mV   4            0.642 uV
+input_cs      1.002 uV    2.467 uV  1.270 uV    1.71 mV   2            0.614 uV
+switch_upper  0.761 uV    2.979 uV  0.376 uV    1.93 mV   8            0.410 uV
+input_cg      1.265 uV    2.908 uV  0.532 uV    1.71 mV   2            0.257 uV
 ============  ==========  ========  ==========  ========  ===========  ==========
 
-The IF pair still sets the product, and its sensitivity rose 3.9 times with
-the new buffers (53.6 against 13.7 uV for 5 mV on one instance); its spread
-of 110 uV against the 60 mV wanted output is +24.7 dBm at one sigma, which
-the 10 seeds bear out (+10.3 to +25.0 dBm). The common-mode 10 MHz at the
-IF pair's gates, which a mismatched pair turns into a differential product,
-was not measured. The mend is a larger or interleaved IF pair, or a lower
-common-mode product at the mix nets; the IF amplifier is not drawn yet, and
-its sizes were not changed here.
+The IF pair still sets the product, with 12.6 times the lower switches'
+spread. With the bleeds its drains sit 0.33 V over its sources at tt, against
+0.24 V before, and its sensitivity fell 3.4 times (15.7 against 53.6 uV for
+5 mV on one instance), which the 10 seeds bear out (+21.1 to +43.4 dBm,
+against +10.3 to +25.0 dBm before). Its spread of 32 uV against the 64 mV
+wanted output is +36 dBm at one sigma. The common-mode 10 MHz at the IF
+pair's gates, which a mismatched pair turns into a differential product, was
+not measured. The mend is a larger or interleaved IF pair, or a lower
+common-mode product at the mix nets; the IF pair's sizes were not changed.
 
-The floor rose with the new buffers as well: 5.56 uV at tt without
-mismatch, against the 1.5 uV asked and 0.049 uV with the earlier buffers,
-and every bin from 20 to 200 MHz reads 1 to 6 uV, so it is the solver's
-again. The likely cause, not checked, is that the NAND's fast edges make
-the solver cut the 2.5 ps step where each run's waveform asks. The seeds' products lie 24.7 to 38.5 dB over it, so
-they are measured, and the miss is listed in signoff/pending
-(plan:iip2_floor).
+The floor is 2.81 uV at tt without mismatch, against the 1.5 uV asked and
+0.049 uV with the buffers before their non-overlap stage. The likely cause,
+not checked, is that the NAND's fast edges make the solver cut the 2.5 ps
+step where each run's waveform asks. The seeds' products lie 15.8 to 31.7 dB
+over their floors, so they are measured, and the miss is listed in
+signoff/pending (plan:iip2_floor).
 
 With the earlier buffers the product without mismatch was 0.31 uV over a
 floor of 0.049 uV, an IIP2 of +75.0 dBm.

@@ -156,12 +156,16 @@ each side is shown.
 =========================  ==========  =============================  =============================  ==========================
 Device                     W/L (um)    tt                             ss_cold                        Region
 =========================  ==========  =============================  =============================  ==========================
-Pair, each of 9 per side   20/0.13     56.9 uA, 0.526/0.240/0.138     53.6 uA, 0.591/0.305/0.108     saturation
-M3 tail                    80/1        1.025 mA, 0.514/0.619/0.248    0.965 mA, 0.556/0.433/0.204    saturation
+Pair, each of 9 per side   20/0.13     57.0 uA, 0.517/0.332/0.136     53.7 uA, 0.585/0.400/0.106     saturation
+M3 tail                    80/1        1.027 mA, 0.514/0.628/0.248    0.967 mA, 0.556/0.439/0.204    saturation
 M4 reference               4/1         50 uA, 0.514/0.514/0.248       50 uA, 0.556/0.556/0.204       saturation
+M7, M8 bleed (PMOS)        120/0.5     241 uA, 0.517/0.215/0.177      225 uA, 0.575/0.215/0.147      saturation
+M6 bleed reference (PMOS)  24/0.5      51.9 uA, 0.517/0.517/0.177     49.3 uA, 0.575/0.575/0.147     saturation
 =========================  ==========  =============================  =============================  ==========================
 
 At ss_cold ib_if sits at 0.556 V (0.524 V under vdd), the load drop is
-0.317 V (under the 0.4 V that keeps the pair in saturation) and the outputs
-sit at 0.763 V. The pair's margin to saturation is smallest at the ff_hot_low
-crossing, 27 mV.
+0.215 V and the outputs sit at 0.865 V. The pair's drain-source voltage is
+its gate-source voltage less the load drop, since its gates sit near vdd_rf,
+so its margin to saturation is smallest with fast transistors, worst-case
+rppd and 85 C: 76 mV at 1.32 V and 80 mV at 1.08 V. The bleeds keep 0.19 V
+across them at the ff_hot_low crossing, where the load drop is smallest.

@@ -50,22 +50,22 @@ sign-off run of each configuration at the final commit.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Conversion gain at tt (function) | at least 6 dB | 17.22 dB | conv, tt, extracted |
-| Conversion gain | at least 6 dB | 14.78 dB, up to 17.43 dB at ss_cold | conv, ss_hot, extracted |
+| Conversion gain at tt (function) | at least 6 dB | 17.08 dB | conv, tt, extracted |
+| Conversion gain | at least 6 dB | 14.85 dB, up to 17.20 dB at ss_cold | conv, ss_hot, extracted |
 | Gain at 2 LO over the response at LO plus IF | at least 25 dB | 53.2 dB | conv, ss_cold, extracted |
-| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 114.1 dB | iso, ff_cold, extracted |
+| LO-to-RF isolation at 2.6 GHz | at least 40 dB | 115.5 dB | iso, ff_cold, extracted |
 | LO-to-RF isolation at 5.2 GHz | at least 40 dB | 75.8 dB | iso, ss_cold, extracted |
-| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 102.5 dB | iso, tt, schematic |
-| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 77.7 dB | iso, tt, schematic |
-| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -15.1 to +17.0 mV | iso, tt, schematic |
+| Isolation at 2.6 GHz, worst of 10 seeds | at least 40 dB | 102.3 dB | iso, tt, schematic |
+| Isolation at 5.2 GHz, worst of 10 seeds | at least 40 dB | 77.8 dB | iso, tt, schematic |
+| IF offset, mean plus and minus 3 sigma of 10 seeds | within 25 mV | -16.2 to +17.6 mV | iso, tt, schematic |
 | S11 at 5.25 GHz | at most -10 dB | -12.37 dB | conv, ss_hot, extracted |
-| Gain change at -22 dBm | within 1 dB | -0.46 dB | conv, ss_hot, extracted |
-| Power with bench bias, typical | at most 20 mW | 17.00 mW | conv, tt, extracted |
-| IIP3, stretch, typical | at least -12 dBm | -7.91 dBm | iip3, tt, extracted |
+| Gain change at -22 dBm | within 1 dB | -0.25 dB | conv, ss_cold, extracted |
+| Power with bench bias, typical | at most 20 mW | 17.12 mW | conv, tt, extracted |
+| IIP3, stretch, typical | at least -12 dBm | -6.32 dBm | iip3, tt, extracted |
 | Phase margin of the buffer self-bias loops | at least 45 deg | 64.5 deg | stab, tt |
 | Start-up after a 10 ns supply ramp | at most 100 ns | 28.0 ns | startup, ss_cold, extracted core as load |
-| Model gain against the transistors | within 0.5 dB | -0.007 dB | model, ss_hot |
-| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | +10.29 dBm, seed 2 refused | iip2, tt, schematic |
+| Model gain against the transistors | within 0.5 dB | -0.005 dB | model, ff_cold |
+| IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | +21.14 dBm, every seed measured | iip2, tt, schematic |
 
 Block currents at tt with the LO at 0 dBm, bias included, against the plan's
 budgets (conv, tt, extracted core; the splitter and buffer split from
@@ -77,8 +77,8 @@ sim/lo/losplit_path.sp and sim/lo/lobuf_ideal.sp at tt):
 | LO path (vdd_lo) | 10.55 mA | at most 7 mA |
 | LO splitter | 2.41 mA | at most 3 mA |
 | Each LO buffer | 2.0 mA | at most 1 mA |
-| IF amplifier (vdd_if) | 1.44 mA | |
-| Channel power at 1.2 V | 17.00 mW | at most 13 mW (plan), 20 mW (specification) |
+| IF amplifier (vdd_if) | 1.53 mA | |
+| Channel power at 1.2 V | 17.12 mW | at most 13 mW (plan), 20 mW (specification) |
 
 The LO path is 1.0 mA under the earlier 11.59 mA, but the buffers miss
 their budget: a 40 ps rise at ss_hot into the 170 fF of each phase asks a
@@ -90,22 +90,22 @@ load (startup for the cases, conv for the gain and the conv columns):
 
 | Corner and case | Time below the level | Gap | Rise / fall (20-80%) | Quadrature error | Gain (conv) |
 |---|---|---|---|---|---|
-| tt | 43.37 to 43.64% (conv 43.20 to 43.43%) | 24.9 ps | 29.7 / 22.2 ps | 0.29 deg (conv 0.31) | 17.22 dB |
+| tt | 43.37 to 43.64% (conv 43.20 to 43.43%) | 24.9 ps | 29.7 / 22.2 ps | 0.29 deg (conv 0.31) | 17.08 dB |
 | tt, LO 3 dB weak / strong | 43.40 to 43.61% / 43.43 to 43.59% | 24.9 / 24.9 ps | 29.7 / 22.2 ps | 0.04 / 0.69 deg | |
 | tt, vdd_lo 60 mV low | 43.45 to 43.64% | 24.7 ps | 32.1 / 24.5 ps | 0.56 deg | |
-| ss_hot | 37.63 to 37.97% (conv 37.41 to 37.63%) | 46.6 ps | 43.5 / 32.9 ps | 4.51 deg (conv 4.66) | 14.78 dB |
+| ss_hot | 37.63 to 37.97% (conv 37.41 to 37.63%) | 46.6 ps | 43.5 / 32.9 ps | 4.51 deg (conv 4.66) | 14.85 dB |
 | ss_hot, LO 3 dB weak / strong | 37.66 to 37.90% / 37.72 to 38.05% | 46.6 / 46.6 ps | 43.8 / 43.5 ps rise | 4.25 / 5.34 deg | |
 | ss_hot, vdd_lo 60 mV low | 36.74 to 37.18% | 49.7 ps | 53.7 / 40.9 ps | 5.41 deg | |
-| ss_cold | 34.92 to 35.39% (conv 34.73 to 35.07%) | 56.5 ps | 39.5 / 30.6 ps | 6.12 deg (conv 6.26) | 17.43 dB |
+| ss_cold | 34.92 to 35.39% (conv 34.73 to 35.07%) | 56.5 ps | 39.5 / 30.6 ps | 6.12 deg (conv 6.26) | 17.20 dB |
 | ss_cold, LO 3 dB weak / strong | 34.95 to 35.37% / 35.08 to 35.50% | 56.6 / 56.5 ps | 39.6 / 39.4 ps rise | 5.40 / 7.14 deg | |
 | ss_cold, vdd_lo 60 mV low | 28.35 to 31.46% | 72.4 ps | 65.6 / 69.9 ps | 6.09 deg | |
-| ff_cold | 45.98 to 46.31% (conv 45.87 to 46.19%) | 14.8 ps | 20.8 / 16.4 ps | 4.61 deg (conv 4.61) | 17.36 dB |
+| ff_cold | 45.98 to 46.31% (conv 45.87 to 46.19%) | 14.8 ps | 20.8 / 16.4 ps | 4.61 deg (conv 4.61) | 17.09 dB |
 | ff_cold, LO 3 dB weak / strong | 46.02 to 46.27% / 46.00 to 46.29% | 14.8 / 14.8 ps | 20.8 / 20.8 ps rise | 4.48 / 4.75 deg | |
 | ff_cold, vdd_lo 60 mV low | 46.20 to 46.49% | 14.0 ps | 22.1 / 17.6 ps | 4.64 deg | |
 
 The paths break before they make in every case, with a gap of 14.0 ps or
 more, and the low time no longer moves with the LO level (0.15% of the period
-at most). The gain spreads 2.65 dB over the corners (14.78 to 17.43 dB), and
+at most). The gain spreads 2.35 dB over the corners (14.85 to 17.20 dB), and
 the window of 37.5 to 45%, the 40 ps edges and the 3 degree quadrature are
 missed at the corners that signoff/pending lists. Complementary phases lie
 within 0.47% of the period of each other, except 0.66% at ss_cold with
@@ -174,10 +174,10 @@ offset the iso bench's, in the same run:
 
 | Corner | Model gain | Transistors (channel transient) | gain_error_db | Rejection, model / conv | Gain change at -22 dBm, model / conv | Isolation 2.6 / 5.2 GHz, model | IF offset, model / iso | IIP3, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.217 dB | 17.222 dB | -0.005 dB | 59.4 / 59.4 dB | -0.46 / -0.35 dB | 122.2 / 104.2 dB | 0.01 / 0.01 mV | -9.31 dBm |
-| ss_hot | 14.774 dB | 14.781 dB | -0.007 dB | 58.3 / 58.4 dB | -0.51 / -0.46 dB | 124.6 / 78.0 dB | 0.20 / 0.20 mV | -9.79 dBm |
-| ss_cold | 17.428 dB | 17.433 dB | -0.005 dB | 53.2 / 53.2 dB | -0.34 / -0.28 dB | 123.1 / 75.8 dB | 0.17 / 0.16 mV | -8.03 dBm |
-| ff_cold | 17.353 dB | 17.357 dB | -0.004 dB | 55.7 / 55.7 dB | -0.36 / -0.27 dB | 113.8 / 85.1 dB | -0.28 / -0.28 mV | -8.21 dBm |
+| tt | 17.078 dB | 17.082 dB | -0.005 dB | 59.4 / 59.4 dB | -0.29 / -0.24 dB | 120.8 / 103.7 dB | 0.01 / 0.01 mV | -7.30 dBm |
+| ss_hot | 14.845 dB | 14.849 dB | -0.004 dB | 58.3 / 58.4 dB | -0.25 / -0.21 dB | 124.6 / 78.0 dB | 0.20 / 0.20 mV | -6.64 dBm |
+| ss_cold | 17.191 dB | 17.195 dB | -0.004 dB | 53.2 / 53.2 dB | -0.29 / -0.25 dB | 123.7 / 75.8 dB | 0.16 / 0.16 mV | -7.36 dBm |
+| ff_cold | 17.089 dB | 17.094 dB | -0.005 dB | 55.6 / 55.6 dB | -0.26 / -0.21 dB | 114.2 / 85.1 dB | -0.27 / -0.27 mV | -6.82 dBm |
 
 The model's gain against RF frequency and input power in
 doc/model_sweeps.rst is a record of the design before the 10 um switches and
@@ -269,8 +269,9 @@ The sections are not independent in DC. The IF pair's gates sit at the
 tails, which the tank ties to vdd_rf, and the switches' gates swing to
 vdd_lo. Feed the three supply pins from one rail, or from regulators that
 stay within 60 mV of each other: with any one pin 60 mV under the other two
-at ss_hot and ff_cold, every row that conv measures still holds
-(doc/crossings.rst).
+at ss_hot and ff_cold, and with vdd_if 60 mV low at fast transistors with
+worst-case passives (1.32 V at -40 C, 1.08 V at 85 C), every row that conv
+measures still holds (doc/crossings.rst).
 
 ## Files
 
