@@ -123,9 +123,12 @@ ff_hot_wcs_low  vdd_if   15.95      -12.56    65.2       -0.81           20.5
 Every row that conv measures holds with any one pin 60 mV low, and the gap
 holds the plan's 5 ps in every case. The IF pin low costs the most
 compression (-0.81 dB at ff_hot_wcs_low), because the IF pair's loads then
-hang from a lower supply than its gates. Start-up took 26.1 and 33.1 ns at
+hang from a lower supply than its gates. With vdd_rf 60 mV above the other
+two at ss_hot (skew_rf=-0.06, one run of ``tclsh scripts/blocksim.tcl
+benches/conv.sp ss_hot --cells --extracted``), the gain change is -0.29 dB.
+Start-up took 26.1 and 33.1 ns at
 ss_hot and 11.9 and 12.3 ns at ff_cold with vdd_rf and vdd_lo low.
 
-All the runs above come from one ``make crossings`` at the final design. The
-target measures every folder and then fails, because the startup measure at
-ss_cold_bcs finds no commutation with vdd_lo low (above).
+All the other runs above come from one ``make crossings`` at the final
+design. The target measures every folder and then fails, because the startup
+measure at ss_cold_bcs finds no commutation with vdd_lo low (above).

@@ -407,7 +407,7 @@ amplifier as schematics, figlo_rfcore extracted) unless a run says otherwise.
      - CI time depends on the machine
      - moderate
      - Wall time and CPU minutes in the README, CPU of each configuration
-     - README, CI time: the last fresh clone took 32 min 38 s and 205 CPU minutes with the configurations side by side; figlo 86.6, figlo_rfcore 3.7 and figlo_mismatch 103.9 CPU minutes, each run alone. **Open** against 30 minutes (plan:cpu_iip2).
+     - README, CI time: the last fresh clone took 28 min 5 s and 176 CPU minutes with the configurations side by side, within 30 minutes; the mismatch configuration's spec stage took 27 min 16 s of it. The IIP2 seeds' CPU stays **open** against the plan's 36 minutes (plan:cpu_iip2).
    * - R4-6
      - IIP2 attributed to mismatch without a split
      - serious

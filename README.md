@@ -189,14 +189,13 @@ extracted core takes 187.6 CPU seconds with the LO path as a schematic and
 (`scripts/blocksim.tcl benches/conv.sp tt --cells --extracted --fingers`),
 1.52 times, which is the cost to expect once figlo_lo is extracted. In the
 last `bash .ci/run` in a fresh clone with an empty HOME (`time bash
-.ci/run`), `make test` took 32 min 38 s of wall time and 205 CPU minutes
-(user time) on this 8-core machine, with 161 project tests passed and the
-three configurations running side by side. Run alone at the same design,
-signoff/figlo.toml with the project tests took 86.6 CPU minutes (16 min 29 s),
-signoff/figlo_rfcore.toml 3.7 CPU minutes and signoff/figlo_mismatch.toml
-103.9 CPU minutes (20 min 24 s), most of it the 10 IIP2 seeds. CI is over
-the 30 minutes it is meant to take, and the IIP2 seeds are the cut to make
-(signoff/pending, plan:cpu_iip2).
+.ci/run`, at the final design), `make test` took 28 min 5 s of wall time and
+176 CPU minutes (user time) on this 8-core machine, with 161 project tests
+passed and the three configurations running side by side. The spec stage of
+signoff/figlo.toml took 19 min 0 s of that, and that of
+signoff/figlo_mismatch.toml, most of it the 10 IIP2 seeds, 27 min 16 s. The
+IIP2 seeds set the wall time and take far more CPU than the plan's 36
+minutes (signoff/pending, plan:cpu_iip2).
 
 ## Running it
 
