@@ -99,21 +99,20 @@ crossings: netlists build/extracted/figlo_rfcore.spice
 	@for skew in $(SKEWS); do echo $$skew | tr : ' '; done | \
 	  xargs -r -P 4 -n 3 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1.$$2 --cells $(CROSSING_NETLIST) $$2=0.06 > build/crossings.$$0.$$1.$$2.log 2>&1'
 	@rm -f build/crossings.failed
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
-	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner || touch build/crossings.failed; \
-	done; done
-	@for corner in $(HOT_CROSSINGS); do \
+	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner 2>&1 || touch build/crossings.failed; \
+	done; done; \
+	for corner in $(HOT_CROSSINGS); do \
 	  echo "== conv at $$corner"; \
-	  tclsh benches/measure/measure.tcl conv build/crossings/conv.$$corner || touch build/crossings.failed; \
-	done > build/crossings.hot.log; cat build/crossings.hot.log
-	@for skew in $(SKEWS); do set -- $$(echo $$skew | tr : ' '); \
+	  tclsh benches/measure/measure.tcl conv build/crossings/conv.$$corner 2>&1 || touch build/crossings.failed; \
+	done; \
+	for skew in $(SKEWS); do set -- $$(echo $$skew | tr : ' '); \
 	  echo "== $$1 at $$2, $$3 = 60 mV"; \
-	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2.$$3 || touch build/crossings.failed; \
-	done > build/crossings.skew.log; cat build/crossings.skew.log
+	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2.$$3 2>&1 || touch build/crossings.failed; \
+	done; } > build/crossings.measures.log; cat build/crossings.measures.log
 	@echo "gain change at -22 dBm against the specification's 1 dB:"
-	@cat build/crossings.hot.log build/crossings.skew.log | \
-	  awk '/^== /{case=$$0} /^gain_change_db/{printf "%-40s %8.3f dB  %s\n", substr(case, 4), $$3, ($$3 < -1 ? "over 1 dB" : "within 1 dB")}'
+	@awk '/^== /{case=$$0} /^gain_change_db/{printf "%-40s %8.3f dB  %s\n", substr(case, 4), $$3, ($$3 < -1 ? "over 1 dB" : "within 1 dB")}' build/crossings.measures.log
 	@if [ -f build/crossings.failed ]; then echo "crossings: a measure failed, see above"; exit 1; fi
 
 # extracted core for the block runs outside sign-off

@@ -78,8 +78,8 @@ Fast and hot with worst-case passives
 The IF pair's gates sit at the tails, near vdd_rf, so its drain-source
 voltage is its gate-source voltage less the load drop. Fast transistors at
 85 C give the lowest gate-source voltage and worst-case rppd the largest
-drop, so ``make crossings`` runs conv there at both supply ends, and prints
-the gain change at -22 dBm of these and the supply-skew cases against the
+drop, so ``make crossings`` runs conv there at both supply ends. The target
+ends by printing the gain change at -22 dBm of every conv case against the
 specification's 1 dB.
 
 ==============  =========  ========  =========  ==============  ==========  ========
