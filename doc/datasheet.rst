@@ -35,31 +35,30 @@ Performance
 -----------
 
 Each figure comes from ``signoff run signoff/figlo.toml`` with figlo_rfcore
-extracted and the LO path and IF amplifier as schematics, except the IIP3,
-which is the stretch row on the schematic (``make iip3``, doc/iip3.rst), and
-the rows over mismatch and the IIP2, which ``signoff run
+extracted and the LO path and IF amplifier as schematics, except the rows
+over mismatch and the IIP2, which ``signoff run
 signoff/figlo_mismatch.toml`` judges on the schematic over 10 seeds at tt. The
 gain is the differential IF voltage over the RF port voltage, and a power in
 dBm is the power available from the 50 ohm source.
 
-============================================  ============  ======================  ==================  ============
-Parameter                                     Typical (tt)  Worst corner            Limit               Bench
-============================================  ============  ======================  ==================  ============
-Conversion gain                               17.08 dB      14.85 dB (ss_hot)       at least 6 dB       conv
-Gain at 2 LO over the LO plus IF response     59.4 dB       53.2 dB (ss_cold)       at least 25 dB      conv
-LO-to-RF isolation at 2.6 GHz                 122.9 dB      115.5 dB (ff_cold)      at least 40 dB      iso
-LO-to-RF isolation at 5.2 GHz                 103.9 dB      75.8 dB (ss_cold)       at least 40 dB      iso
-Isolation at 2.6 GHz, worst of 10 seeds       102.3 dB                              at least 40 dB      iso, tt
-Isolation at 5.2 GHz, worst of 10 seeds       77.8 dB                               at least 40 dB      iso, tt
-IF offset, mean and 3 sigma of 10 seeds       -16.2/+17.6                           within 25 mV        iso, tt
-S11 at 5.25 GHz                               -12.90 dB     -12.37 dB (ss_hot)      at most -10 dB      conv
-Gain change at -22 dBm                        -0.24 dB      -0.25 dB (ss_cold)      within 1 dB         conv
-IIP3, tones at 5.25 and 5.26 GHz              -6.32 dBm                             at least -12 dBm    iip3 (stretch)
-Supply power with bench bias                  17.12 mW                              at most 20 mW       conv, tt
-LO buffer loop phase margin                   64.5 deg      64.5 deg (tt)           at least 45 deg     stab
-Start-up after a 10 ns supply ramp            16.9 ns       28.0 ns (ss_cold)       at most 100 ns      startup
-Model gain less the transistors' gain         -0.005 dB     -0.005 dB (ff_cold)     within 0.5 dB       model
-============================================  ============  ======================  ==================  ============
+============================================================================================================  ============  ===================  ================  ==============================
+Parameter                                                                                                     Typical (tt)  Worst corner         Limit             Bench
+============================================================================================================  ============  ===================  ================  ==============================
+Conversion gain                                                                                               17.08 dB      14.85 dB (ss_hot)    at least 6 dB     conv
+Gain at 2 LO over the LO plus IF response                                                                     59.4 dB       53.2 dB (ss_cold)    at least 25 dB    conv
+LO-to-RF isolation at 2.6 GHz                                                                                 122.9 dB      115.5 dB (ff_cold)   at least 40 dB    iso
+LO-to-RF isolation at 5.2 GHz                                                                                 103.9 dB      75.8 dB (ss_cold)    at least 40 dB    iso
+Isolation at 2.6 GHz, worst of 10 seeds                                                                       102.3 dB                           at least 40 dB    iso, tt
+Isolation at 5.2 GHz, worst of 10 seeds                                                                       77.8 dB                            at least 40 dB    iso, tt
+IF offset, mean and 3 sigma of 10 seeds                                                                       -16.2/+17.6                        within 25 mV      iso, tt
+S11 at 5.25 GHz                                                                                               -12.90 dB     -12.37 dB (ss_hot)   at most -10 dB    conv
+Gain change at -22 dBm                                                                                        -0.24 dB      -0.25 dB (ss_cold)   within 1 dB       conv
+IIP3, tones at 5.25 and 5.26 GHz                                                                              -6.32 dBm                          at least -12 dBm  iip3 (stretch), extracted core
+Supply power with bench bias                                                                                  17.12 mW                           at most 20 mW     conv, tt
+LO buffer loop phase margin                                                                                   64.5 deg      64.5 deg (tt)        at least 45 deg   stab
+Start-up after a 10 ns supply ramp (LO gates switching, IF common mode within 10 mV; the gain settles later)  16.9 ns       28.0 ns (ss_cold)    at most 100 ns    startup
+Model gain less the transistors' gain                                                                         -0.005 dB     -0.005 dB (ff_cold)  within 0.5 dB     model
+============================================================================================================  ============  ===================  ================  ==============================
 
 Supply currents at tt with the LO on (conv, extracted core): input stage and
 core 2.18 mA, LO path 10.55 mA, IF amplifier 1.53 mA, bias included. The

@@ -12,8 +12,8 @@ larger of the two products.
 =======================================  ==========  ======  =============
 Run                                      IIP3        Corner  Netlist
 =======================================  ==========  ======  =============
-make iip3 (signoff sim, --schematic)     -5.48 dBm   tt      schematic
-signoff run signoff/figlo.toml, iip3     -5.58 dBm   tt      extracted core
+make iip3 (signoff sim, --schematic)     -6.21 dBm   tt      schematic
+signoff run signoff/figlo.toml, iip3     -6.32 dBm   tt      extracted core
 =======================================  ==========  ======  =============
 
 Before the tank was retuned for the drawn core (3.5 to 2.15 nH, which

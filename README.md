@@ -63,7 +63,7 @@ sign-off run of each configuration at the final commit.
 | Power with bench bias, typical | at most 20 mW | 17.12 mW | conv, tt, extracted |
 | IIP3, stretch, typical | at least -12 dBm | -6.32 dBm | iip3, tt, extracted |
 | Phase margin of the buffer self-bias loops | at least 45 deg | 64.5 deg | stab, tt |
-| Start-up after a 10 ns supply ramp | at most 100 ns | 28.0 ns | startup, ss_cold, extracted core as load |
+| Start-up after a 10 ns supply ramp (LO gates switching, IF common mode within 10 mV; the gain settles later) | at most 100 ns | 28.0 ns | startup, ss_cold, extracted core as load |
 | Model gain against the transistors | within 0.5 dB | -0.005 dB | model, ff_cold |
 | IIP2, the project's own row, worst of 10 seeds | at least +30 dBm | +21.14 dBm, every seed measured | iip2, tt, schematic |
 
