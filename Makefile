@@ -92,25 +92,17 @@ SKEWS := conv:ss_hot:skew_rf conv:ss_hot:skew_lo conv:ss_hot:skew_if \
 	conv:ff_cold:skew_rf conv:ff_cold:skew_lo conv:ff_cold:skew_if \
 	conv:ff_cold_wcs:skew_if conv:ff_hot_wcs_low:skew_if \
 	startup:ss_hot:skew_rf startup:ss_hot:skew_lo startup:ff_cold:skew_rf startup:ff_cold:skew_lo
+# every case as bench:corner or bench:corner:skew; a skew names its folder and log
+CROSSING_CASES := $(foreach corner,$(CROSSINGS),$(addsuffix :$(corner),$(CROSSING_BENCHES))) \
+	$(addprefix conv:,$(HOT_CROSSINGS)) $(SKEWS)
 crossings: netlists build/extracted/figlo_rfcore.spice
-	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done; \
-	  for corner in $(HOT_CROSSINGS); do echo conv $$corner; done; } | \
-	  xargs -r -P 4 -n 2 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1 --cells $(CROSSING_NETLIST) > build/crossings.$$0.$$1.log 2>&1'
-	@for skew in $(SKEWS); do echo $$skew | tr : ' '; done | \
-	  xargs -r -P 4 -n 3 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1.$$2 --cells $(CROSSING_NETLIST) $$2=0.06 > build/crossings.$$0.$$1.$$2.log 2>&1'
+	@for case in $(CROSSING_CASES); do echo $$case | tr : ' '; done | \
+	  xargs -r -P 4 -L 1 sh -c 'tclsh scripts/blocksim.tcl benches/$$0.sp $$1 build/crossings/$$0.$$1$${2:+.$$2} --cells $(CROSSING_NETLIST) $${2:+$$2=0.06} > build/crossings.$$0.$$1$${2:+.$$2}.log 2>&1'
 	@rm -f build/crossings.failed
-	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "== $$bench at $$corner"; \
-	  tclsh benches/measure/measure.tcl $$bench build/crossings/$$bench.$$corner 2>&1 || touch build/crossings.failed; \
-	done; done; \
-	for corner in $(HOT_CROSSINGS); do \
-	  echo "== conv at $$corner"; \
-	  tclsh benches/measure/measure.tcl conv build/crossings/conv.$$corner 2>&1 || touch build/crossings.failed; \
-	done; \
-	for skew in $(SKEWS); do set -- $$(echo $$skew | tr : ' '); \
-	  echo "== $$1 at $$2, $$3 = 60 mV"; \
-	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2.$$3 2>&1 || touch build/crossings.failed; \
-	done; } > build/crossings.measures.log; cat build/crossings.measures.log
+	@for case in $(CROSSING_CASES); do set -- $$(echo $$case | tr : ' '); \
+	  echo "== $$1 at $$2$${3:+, $$3 = 60 mV}"; \
+	  tclsh benches/measure/measure.tcl $$1 build/crossings/$$1.$$2$${3:+.$$3} 2>&1 || touch build/crossings.failed; \
+	done > build/crossings.measures.log; cat build/crossings.measures.log
 	@echo "gain change at -22 dBm against the specification's 1 dB:"
 	@awk '/^== /{case=$$0} /^gain_change_db/{printf "%-40s %8.3f dB  %s\n", substr(case, 4), $$3, ($$3 < -1 ? "over 1 dB" : "within 1 dB")}' build/crossings.measures.log
 	@if [ -f build/crossings.failed ]; then echo "crossings: a measure failed, see above"; exit 1; fi
